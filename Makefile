@@ -1,0 +1,31 @@
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: setup tables test pytest signoff chain clean
+
+setup: build/setup.stamp
+
+build/setup.stamp: requirements.txt
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	mkdir -p build && touch $@
+
+tables: setup
+	$(PYTHON) tools/gmid.py
+
+# the typical chain transient, printing its figures
+chain: setup
+	signoff sim signoff/astriq.toml chain --corner tt
+
+test: pytest signoff
+
+pytest: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+	set -e; for config in $(CONFIGS); do signoff run $$config; done
+
+clean:
+	rm -rf build

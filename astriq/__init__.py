@@ -1,0 +1,2 @@
+class MeasurementError(Exception):
+    """Raised when a record or a reading cannot give the figure asked for."""

@@ -1,0 +1,242 @@
+import os
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from astriq import MeasurementError
+from astriq.ngspice import run_deck
+from astriq.trim import TrimReading, read_cells
+from astriq.waveform import check_trace, read_wrdata, window
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP_LEVEL = ROOT / "circuits" / "astriq_rx.spice"
+
+TARGET_HZ = 2.41e9
+IF_HZ = 40e6
+NOMINAL = {"vdd": 1.8, "temp": 27.0}
+VTUNE_RANGE = (0.3, 1.5)
+VTUNE_MID = 0.9
+
+# Design law of the trim, f = k (I0 + code u)^a. The exponent is the one measured
+# on the first core at tt (design notes, first core).
+TRIM_EXPONENT = 0.08
+TRIM_OFFSET_RATIO = 60.0 / 1.25
+
+EN_EDGE = 1e-9
+EDGE = 100e-12
+RF_SOURCE_OHM = 50.0
+PAD_FARAD = 200e-15
+VTUNE_SOURCE_OHM = 10e3
+PIN_SOURCE_OHM = 1e3
+IF_LOAD_FARAD = 1e-12
+IREF = 50e-6
+
+# Seeded start-up current at each cell's output. Its rms is the output noise current
+# of the core held balanced from .noise (design notes, start-up), taken over the
+# 25 ps steps of the source.
+KICK_STEP = 25e-12
+KICK_RMS = 2e-6
+KICK_LENGTH = 3e-9
+KICK_SEED = 20261223
+
+LO_NODES = ("xdut.xcore.lo_ip", "xdut.xcore.lo_in", "xdut.xcore.lo_qp", "xdut.xcore.lo_qn")
+
+
+@dataclass(frozen=True)
+class Point:
+    """One corner or sample as the sign-off command hands it to a bench."""
+
+    header: Path
+    netlist: Path
+    folder: Path
+    vdd: float
+    temp: float
+    corner: str
+    seed: str = ""
+
+
+def point_from_environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CORNER")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise MeasurementError(f"not run by the sign-off command: {', '.join(missing)} unset")
+    point = Point(Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+                  Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]),
+                  float(os.environ["SIGNOFF_TEMP"]), os.environ["SIGNOFF_CORNER"], os.environ.get("SIGNOFF_SEED", ""))
+    for path in (point.header, point.netlist):
+        if not path.is_file():
+            raise MeasurementError(f"{path}: no such file")
+    return point
+
+
+def top_level():
+    """The top level's own subcircuit. Its blocks come from the netlist under test."""
+    text = TOP_LEVEL.read_text()
+    if not re.search(r"(?im)^\.subckt\s+astriq_rx\b", text):
+        raise MeasurementError(f"{TOP_LEVEL}: no .subckt astriq_rx")
+    return "\n".join(line for line in text.splitlines() if not re.match(r"(?i)\s*\.inc", line))
+
+
+@dataclass
+class Run:
+    """Conditions and stimulus of one transient of the whole receiver."""
+
+    name: str
+    stop: float = 30e-9
+    code: int = 32
+    vtune: float = VTUNE_MID
+    nominal: bool = False               # 1.8 V and 27 C whatever the corner
+    rf_hz: float = 0.0
+    rf_volts: float = 0.0               # open-circuit amplitude of the 50 ohm source
+    kick: str = "noise"                 # noise, iq (I first) or qi (Q first)
+    saves: list = field(default_factory=list)
+    step: float = 4e-12
+
+
+def _pwl(times, values):
+    return "pwl(" + " ".join(f"{time:.6e} {value:.6e}" for time, value in zip(times, values)) + ")"
+
+
+def _kick_sources(kind):
+    if kind == "noise":
+        generator = np.random.default_rng(KICK_SEED)
+        times = EN_EDGE + np.arange(0.0, KICK_LENGTH, KICK_STEP)
+        lines = []
+        for number, node in enumerate((LO_NODES[0], LO_NODES[2])):
+            values = generator.normal(0.0, KICK_RMS, times.size)
+            values[-1] = 0.0
+            lines.append(f"ikick{number} 0 {node} {_pwl(np.r_[0.0, times], np.r_[0.0, values])}")
+        return lines
+    if kind in ("iq", "qi"):
+        # A quarter of the nominal LO period between the two cells' kicks.
+        first, second = (LO_NODES[0], LO_NODES[2]) if kind == "iq" else (LO_NODES[2], LO_NODES[0])
+        start, quarter = EN_EDGE + 0.5e-9, 0.25 / TARGET_HZ
+        pulse = "pulse(0 50u {:.4e} 20p 20p 80p 1)"
+        return [f"ikick0 0 {first} " + pulse.format(start), f"ikick1 0 {second} " + pulse.format(start + quarter)]
+    raise MeasurementError(f"unknown kick {kind!r}")
+
+
+def deck(point, run):
+    if not 0 <= run.code <= 63:
+        raise MeasurementError(f"code {run.code} lies outside 0 to 63")
+    bits = [(run.code >> bit) & 1 for bit in range(6)]
+    lines = [f"* astriq_rx {run.name} at {point.corner}", f'.include "{point.header}"']
+    if run.nominal:
+        # the last .temp and the last .param win
+        lines += [f".temp {NOMINAL['temp']}", f".param vdd={NOMINAL['vdd']}"]
+    lines += [f'.include "{point.netlist}"', top_level(), ""]
+
+    # SUPPLY AND REFERENCE
+    lines += ["vsup vdd 0 {vdd}", f"iiref vdd iref {IREF}"]
+
+    # PINS
+    lines += [f"ven en_drive 0 pwl(0 0 {EN_EDGE:.4e} 0 {EN_EDGE + EDGE:.4e} {{vdd}})", f"ren en_drive en {PIN_SOURCE_OHM}"]
+    for bit, value in enumerate(bits):
+        lines += [f"vtrim{bit} trim{bit}_drive 0 {{{value}*vdd}}", f"rtrim{bit} trim{bit}_drive trim{bit} {PIN_SOURCE_OHM}"]
+    lines += [f"vvtune vtune_drive 0 {run.vtune}", f"rvtune vtune_drive vtune {VTUNE_SOURCE_OHM}"]
+    lines += [f"vrf rf_drive 0 sin(0 {run.rf_volts} {run.rf_hz})" if run.rf_volts else "vrf rf_drive 0 0",
+              f"rrf rf_drive rf_in {RF_SOURCE_OHM}", f"cpad rf_in 0 {PAD_FARAD}"]
+
+    # LOADS
+    lines += [f"cload_{name} {name} 0 {IF_LOAD_FARAD}" for name in ("if_ip", "if_in", "if_qp", "if_qn")]
+
+    # DEVICE UNDER TEST
+    lines += ["xdut vdd 0 rf_in vtune iref en trim0 trim1 trim2 trim3 trim4 trim5 if_ip if_in if_qp if_qn astriq_rx"]
+    lines += _kick_sources(run.kick)
+
+    saves = [f"v({node})" for node in LO_NODES] + list(run.saves)
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
+              f"save {' '.join(saves)}", f"tran {run.step:.3e} {run.stop:.4e} 0 {run.step:.3e}",
+              f"wrdata {run.name}.txt {' '.join(saves)}", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def simulate(point, run):
+    """Run one transient in its own folder and return its record."""
+    folder = point.folder / run.name
+    run_deck(folder, f"{run.name}.spice", deck(point, run))
+    return read_wrdata(folder / f"{run.name}.txt")
+
+
+def lo_pair(record):
+    t = record["time"]
+    return t, record[f"v({LO_NODES[0]})"] - record[f"v({LO_NODES[1]})"], record[f"v({LO_NODES[2]})"] - record[f"v({LO_NODES[3]})"]
+
+
+def lo_reading(point, run, start):
+    """Both cells' LO over the end of a run without RF."""
+    t, v_i, v_q = lo_pair(simulate(point, run))
+    return read_cells(t, v_i, v_q, start=start)
+
+
+def tone_amplitude(t, v, frequency, start=None, stop=None):
+    """Amplitude of a tone of known frequency, by least squares on a uniform grid."""
+    if not (np.isfinite(frequency) and frequency > 0):
+        raise MeasurementError(f"tone frequency {frequency!r} must be positive")
+    t, v = window(*check_trace(t, v), start, stop)
+    if (t[-1] - t[0]) * frequency < 2:
+        raise MeasurementError("fewer than two periods of the tone in the window")
+    grid = np.linspace(t[0], t[-1], max(int(40 * (t[-1] - t[0]) * frequency), 64))
+    y = np.interp(grid, t, v)
+    angle = 2 * np.pi * frequency * (grid - grid[0])
+    basis = np.c_[np.cos(angle), np.sin(angle), np.ones_like(grid)]
+    coefficients = np.linalg.lstsq(basis, y, rcond=None)[0]
+    return float(np.hypot(coefficients[0], coefficients[1]))
+
+
+# PROCEDURES SHARED BY THE BENCHES
+
+SHORT_STOP = 30e-9
+SHORT_START = 15e-9
+
+
+def trim_receiver(point, readings=None):
+    """Trim at 1.8 V and 27 C of the point's own process, vtune at mid range.
+
+    Each reading is also kept in `readings` by code, so a caller can report
+    what was measured when the procedure itself fails.
+    """
+    from astriq.trim import trim
+
+    kept = {} if readings is None else readings
+
+    def measure(code):
+        kept[code] = lo_reading(point, Run(f"trim_code{code}", SHORT_STOP, code, nominal=True), SHORT_START)
+        return kept[code]
+
+    return trim(measure, TARGET_HZ, TRIM_EXPONENT, TRIM_OFFSET_RATIO)
+
+
+def tune_lo(point, code, tolerance=0.005, runs=4):
+    """Move vtune at the point's own supply and temperature until the LO is within tolerance of the target.
+
+    Returns (vtune, reading) of the closest run; the caller decides what a miss means.
+    """
+    tried = []
+    vtune = VTUNE_MID
+    for number in range(runs):
+        reading = lo_reading(point, Run(f"tune{number}", SHORT_STOP, code, vtune), SHORT_START)
+        tried.append((vtune, reading))
+        if abs(reading.frequency / TARGET_HZ - 1) <= tolerance:
+            break
+        if len(tried) == 1:
+            vtune = VTUNE_MID + (0.3 if reading.frequency < TARGET_HZ else -0.3)
+        else:
+            (v_a, r_a), (v_b, r_b) = tried[-2], tried[-1]
+            if r_b.frequency == r_a.frequency:
+                break
+            vtune = v_b + (TARGET_HZ - r_b.frequency) * (v_b - v_a) / (r_b.frequency - r_a.frequency)
+        vtune = float(np.clip(vtune, *VTUNE_RANGE))
+        if any(abs(vtune - old) < 1e-3 for old, _ in tried):
+            break
+    return min(tried, key=lambda pair: abs(pair[1].frequency / TARGET_HZ - 1))
+
+
+def report(**figures):
+    """Print figures as the sign-off command reads them."""
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise MeasurementError(f"{name} is not finite")
+        print(f"{name} = {value:.6g}")

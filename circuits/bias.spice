@@ -1,0 +1,70 @@
+* Bias block: reference mirror, PMOS distribution, MOSCap bias and tail reference
+
+.subckt bias vdd vss iref i_dac vbn ib_lna vbp_load vb_cap vbp_dac rf_tail
+
+* REFERENCE DIODE
+* the vbn unit, 50 uA at about 0.87 V (tt), 0.89 V (ss), 0.84 V (ff)
+xmref iref iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=5.58 ps=5.58
+* about 1.4 kohm, so the diode stays a plain diode and the mirror gates see a filtered copy
+xrlink iref vbn vss sky130_fd_pr__res_high_po w=1.41 l=5
+* about 1 pF, holds vbn when other blocks switch their mirror branches
+xcvbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* PMOS MASTER
+* one vbn unit feeds the master diode, 50 uA
+xmfeed vbp_dac vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=5.58 ps=5.58
+* held on, the same source drop per unit as a DAC bit switch
+xsmaster smaster vss vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.35 nf=40 ad=11.6 as=12.18 pd=11.6 ps=16.18
+* 40 DAC units of 1.25 uA, gm/ID 5.2 to 6.9 and Vsg 0.65 to 0.91 V over the corners
+* from our own sweeps
+xmmaster vbp_dac vbp_dac smaster vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=40 ad=11.6 as=12.18 pd=11.6 ps=16.18
+
+* TAIL REFERENCE
+* I0 = 48 units = 60 uA, with the same held-on switch so that I0 tracks the DAC unit
+xsbase sbase vss vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.35 nf=48 ad=13.92 as=14.5 pd=13.92 ps=18.5
+xmbase i_dac vbp_dac sbase vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=4 nf=48 ad=13.92 as=14.5 pd=13.92 ps=18.5
+* 1/10 of one core tail, 60 to 100 uA at about 0.73 to 0.90 V
+xmtail i_dac i_dac vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=0.58 ps=6.16
+* C1, about 2 pF
+xc1 i_dac vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+* R2, about 2 kohm, isolates C1 from the RF on rf_tail. Kept low so that the kick
+* that the tail drains put on rf_tail at enable decays in about 2 ns.
+xr2 i_dac rf_tail vss sky130_fd_pr__res_high_po w=0.35 l=1.9
+
+* LNA REFERENCE
+* 40 units = 50 uA into the LNA replica diode at 0.5 to 0.7 V
+xmlna ib_lna vbp_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=40 ad=11.6 as=12.18 pd=11.6 ps=16.18
+
+* PMOS LOAD BIAS
+* 40 units = 50 uA into an NMOS diode, copied 1:1 into the load diode. The current comes
+* from the PMOS side because a vbn fraction moves 20 % over the corners. l=4 keeps the
+* copy within 2 % while its drain sits 0.2 to 0.8 V above the diode's.
+xmldsrc ldsink vbp_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=40 ad=11.6 as=12.2 pd=11.6 ps=16.2
+xmlddio ldsink ldsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=4 nf=5 ad=4.35 as=4.35 pd=6.74 ps=6.74
+xmldcpy vbp_load ldsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=4 nf=5 ad=4.35 as=4.35 pd=6.74 ps=6.74
+* five core load units as a diode at 50 uA, 1/4 of one load. At 10 uA the coupling
+* capacitors' kick at enable took 15 ns to recover, so the diode is stiffer and decoupled.
+xmload vbp_load vbp_load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=5 ad=1.74 as=1.74 pd=3.74 ps=3.74
+* about 2 pF to vdd
+xcload vbp_load vdd sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+
+* MOSCAP BIAS
+* 8 units = 10 uA, at least 0.6 V of drain headroom at ss
+xmcap vb_cap vbp_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=8 ad=2.32 as=2.9 pd=2.32 ps=6.9
+* about 87 kohm for 0.91 V at tt. vb_cap follows the res_high_po corner and temperature
+* (0.96 V at ss, 0.84 V at ff, +0.5 mV/K at tt).
+xrcap vb_cap vss vss sky130_fd_pr__res_high_po w=0.35 l=86.5
+* about 20 pF of gate capacitance (area near 2700 um2), so the charge that the four MOSCap
+* coupling capacitors draw when the core starts moves vb_cap by about 30 mV, not 0.26 V
+xccap vss vb_cap vss vss sky130_fd_pr__nfet_01v8 w=270 l=10 nf=27 ad=40.6 as=40.6 pd=18.1 ps=18.1
+
+* ESTIMATED WIRING
+cw_vbn vbn vss 60f
+cw_vbp_dac vbp_dac vss 15f
+cw_i_dac i_dac vss 10f
+cw_rf_tail rf_tail vss 20f
+cw_ib_lna ib_lna vss 20f
+cw_vbp_load vbp_load vss 30f
+cw_vb_cap vb_cap vss 30f
+
+.ends bias

@@ -1,0 +1,163 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the
+requirements and the plan. Their findings A to L are below with the fix that
+went into the plan and the test or run that covers each. A second reading of
+the plan against the specification added cases 1 to 6, which we checked by
+simulation where a short run could show them.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A
+     - PMOS load gates DC-coupled to the other cell form a common-mode loop
+       with a gain near 4000, so one cell latches at vdd and the other starves.
+     - high
+     - res_high_po loads set each drain's DC. The PMOS load gates are
+       AC-coupled through 100 fF and biased through 4 kohm from vbp_load.
+     - startup bench at every corner (both cells must oscillate and settle),
+       and the sequence runs of the same bench.
+   * - B
+     - DC-coupled load gates carry the IF between the cells and cap the mixer
+       gain near gm_tail/gm_p.
+     - high
+     - The coupling high-pass has its corner near 400 MHz, so the IF does not
+       couple.
+     - chain bench at every corner, which also prints the core's own gain
+       (core_gain_db).
+   * - C
+     - The LNA output steps by about 0.65 V at enable and the step reaches
+       rf_tail through C2, which recovers through R2 over tens of ns.
+     - high
+     - The LNA side of C2 is held at its operating voltage in power-down.
+     - lna_enable at every corner, and the startup bench, which holds the
+       whole receiver from the en edge.
+   * - D
+     - An inversion-mode PMOS on the sources does not tune at the 0.9 V trim
+       point, and any device on the sources follows vdd.
+     - medium
+     - cap_var_lvt with its gate AC-coupled to the sources and biased from
+       vb_cap (made from iref), n-well on vtune.
+     - reach bench at the four supply and temperature extremes of each
+       process.
+   * - E
+     - A trim with one assumed exponent ends 1.5 to 2 % off at ss, and a meter
+       that counts every crossing or every other one passes its own verify.
+     - high
+     - The exponent is fitted from two measured points within four runs. A
+       code outside 0 to 63 fails. I against Q and rising against falling
+       periods must agree within 0.1 %.
+     - tests/test_trim.py (wrong design exponent, readings off by 2 either
+       way, codes out of range) and the trim bench at every corner.
+   * - F
+     - With the PMOS threshold in the stack the core has no headroom at ss,
+       1.62 V, -20 C and the tail ends each ramp in triode.
+     - high
+     - Resistive loads keep the PMOS threshold out of the stack.
+     - chain bench, which prints the lowest tail drain voltage over the IF
+       window (tail_drain_min_v), and the startup bench at ss.
+   * - G
+     - The frequency drift at a fixed code was guessed, not measured.
+     - high
+     - The drift is measured at the four supply and temperature extremes.
+     - reach bench. The first figures are in the design notes.
+   * - H
+     - A DC-coupled self-biased LNA stack leaves its load about 0.37 V at ss
+       and its gain falls to about 8 dB.
+     - high
+     - AC-coupled feedback, CS gate biased from a replica through a large
+       resistor, MIM input DC block counted in the input capacitance.
+     - lna_ac, lna_noise and lna_loop at every corner.
+   * - I
+     - The bias cannot charge its mirror gates from 0 V within 3 ns.
+     - medium
+     - en switches branch currents only. The bias block has no enable and
+       every bias gate stays charged in power-down.
+     - startup bench at ss, from power-down with the real iref chain.
+   * - J
+     - The DAC range was fixed before the spread was known.
+     - medium
+     - Unit and base follow from the measured exponent and spread.
+     - trim bench (range_margin_pct) at every corner. The spread measured so
+       far is in the design notes.
+   * - K
+     - The CI time of about 300 transients was not counted.
+     - medium
+     - One kit device per DAC bit, mismatch on a shorter run, and timed runs.
+     - The run times in the README and the CI run itself.
+   * - L
+     - A symmetric coupling does not fix the quadrature sequence, and an
+       unsigned phase error hides a flipped one.
+     - high
+     - The coupling high-pass gives a phase lead that favours one sequence,
+       and every phase figure is signed.
+     - chain bench (iq_phase_signed_deg), the mismatch samples of the
+       quadrature bench, and the sequence runs of the startup bench.
+
+Cases from the second reading
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Outcome
+     - Covered by
+   * - 1
+     - The timing capacitor carries the tail current in alternate
+       directions, so the down-converted current at the drains averages out
+       against it. Shown on the first core at tt (see the design notes).
+     - high
+     - Fixed. The IF is taken at the pair sources and buffered by PMOS
+       followers that suit their common mode.
+     - chain bench (conversion_gain_db, core_gain_db).
+   * - 2
+     - The frequency hardly follows the tail current, so the DAC cannot cover
+       the spread. Shown at tt, the exponent is about 0.08.
+     - high
+     - Still open. Biasing the PMOS loads from iref did not raise the exponent
+       on the first core (design notes). The trim rows are pending.
+     - trim bench (range_margin_pct, error_pct).
+   * - 3
+     - Kicks of opposite polarity are mirror images, so both give the same
+       sequence by symmetry and prove nothing.
+     - high
+     - Fixed in the bench. The core is started once in each sequence (I
+       kicked a quarter period before Q, then the reverse), and both runs must
+       end in the designed sequence.
+     - startup bench, rows startup_sequence (project rows).
+   * - 4
+     - Rows that bind the extracted core would be judged on the schematic
+       only.
+     - high
+     - Not built yet. The core is not drawn. Its rows stay pending until the
+       analog configuration of the drawn core runs.
+     - signoff/pending.
+   * - 5
+     - A 30 ns start-up record takes its final frequency too early and hides
+       a slow bias node. Shown on the first core, whose MOSCap bias had a
+       10 ns time constant and drifted by 4 % over 30 ns.
+     - high
+     - Fixed. The MOSCap bias resistor was cut to about 4 kohm (about 1 ns),
+       and the startup bench takes its final values from a 100 ns run.
+     - startup bench.
+   * - 6
+     - Start-up measured at mid code misses the slower code that the trim
+       picks at ff.
+     - medium
+     - Fixed. The startup bench trims at 1.8 V and 27 C of its own process
+       first and measures at that code.
+     - startup bench.

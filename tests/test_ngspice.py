@@ -1,0 +1,52 @@
+import numpy as np
+import pytest
+
+from astriq import MeasurementError
+from astriq.ngspice import run_deck
+from astriq.waveform import crossings, read_wrdata
+
+RC_DECK = """rc step
+v1 a 0 pulse(0 1 1n 10p 10p 20n 40n)
+r1 a b 1k
+c1 b 0 1p
+.control
+set wr_singlescale
+set wr_vecnames
+tran 10p 10n
+wrdata rc.txt v(a) v(b)
+meas tran settle when v(b)=0.632 rise=1
+echo "settle = $&settle"
+.endc
+.end
+"""
+
+
+def test_rc_deck(tmp_path):
+    log = run_deck(tmp_path, "rc.spice", RC_DECK)
+    assert (tmp_path / ".spiceinit").read_text().splitlines()[0] == "set num_threads=1"
+    assert (tmp_path / "rc.log").read_text() == log
+
+    # one time constant after the 1 ns edge
+    settle = float(log.split("settle = ")[1].split()[0])
+    assert settle == pytest.approx(2.005e-9, abs=0.02e-9)
+    record = read_wrdata(tmp_path / "rc.txt", names=["v(b)"])
+    assert crossings(record["time"], record["v(b)"], 0.632)[0] == pytest.approx(settle, abs=0.02e-9)
+    assert np.interp(6e-9, record["time"], record["v(b)"]) == pytest.approx(1 - np.exp(-4.995), abs=2e-3)
+
+    # the deck already in the folder is run as it is
+    assert run_deck(tmp_path, "rc.spice") == log
+
+
+@pytest.mark.parametrize("deck", [
+    "unknown model\nv1 a 0 1\nm1 a a 0 0 nokit_nmos w=1u l=1u\n.tran 1n 10n\n.end\n",
+    "failed measure\nv1 a 0 1\nr1 a 0 1k\n.tran 1n 10n\n.meas tran never when v(a)=5\n.end\n",
+], ids=["no model", "failed meas"])
+def test_deck_errors_raise(tmp_path, deck):
+    with pytest.raises(MeasurementError):
+        run_deck(tmp_path, "bad.spice", deck)
+    assert (tmp_path / "bad.log").is_file()
+
+
+def test_missing_deck(tmp_path):
+    with pytest.raises(MeasurementError):
+        run_deck(tmp_path, "absent.spice")
