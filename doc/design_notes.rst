@@ -73,10 +73,156 @@ Start-up kick
    with 2 uA rms, a white density of about 14 pA/rtHz up to 20 GHz.
 
 Core conversion gain
-   With the IF taken at the sources the core gives only -1 to 0 dB from the
-   tail gate to the source IF (*scratch* chain bench runs on the integrated
-   receiver with a stand-in LNA), against 8 dB in the plan. The first
-   scratch core, whose coupling network had its corner at 26 MHz, gave
-   +3.8 dB, so the IF behaviour of the coupling network and the source
-   impedance at the IF set the gain. This is the first item of the next
-   issue.
+   With the IF taken at the sources the core gives -1.0 dB from the tail gate
+   to the source IF on the whole receiver at tt (chain bench, core_gain_db),
+   against 8 dB in the plan, and the chain reaches 10.9 dB. We tried these
+   changes one at a time on the whole receiver at code 32, with vtune set by
+   the chain bench (*scratch* copies of the chain bench without the trim):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - LO (GHz)
+        - Core gain (dB)
+        - Chain (dB)
+      * - none
+        - 2.407
+        - -1.04
+        - 10.9
+      * - coupling resistors 20 kohm (corner near 80 MHz)
+        - 2.300
+        - -0.26
+        - 11.8
+      * - coupling 290 fF and 20 kohm (corner near 27 MHz)
+        - 2.300
+        - -0.30
+        - 11.2
+      * - RL 1.5 times, timing capacitor smaller
+        - 2.401
+        - -1.15
+        - 10.7
+      * - pair half as wide
+        - 2.419
+        - -4.52
+        - 7.5
+      * - pair and switches half as wide
+        - 2.536
+        - -1.92
+        - 9.6
+      * - pair twice as wide
+        - 2.128
+        - -0.53
+        - 12.1
+      * - switches twice as wide
+        - 2.347
+        - -4.55
+        - 7.7
+      * - tail twice as wide at l = 0.3 um
+        - 2.408
+        - +0.48
+        - 8.8 (LNA gain 9.2 dB)
+
+   None of these moves the core by more than 1.5 dB at the same LO, and the
+   wider tail costs more LNA gain than it gives. The first scratch core, whose
+   coupling had its corner at 26 MHz and whose MOSCap bias was 37 kohm, gave
+   +3.8 dB at 2.34 GHz. The source impedance at the IF and the coupling at
+   the IF set the gain, and this is the first item of the next issue.
+
+LNA
+---
+
+DC-coupled feedback does not close at ss
+   At ss, 1.62 V and -20 C the CS and follower gate-source voltages add up
+   to 0.81 V + 0.74 V, which leaves about 70 mV for the load drop (*scratch*
+   operating point of the LNA with a stand-in tail load). The feedback is
+   AC-coupled through 5 pF in series with Rfb, and the CS gate is biased
+   from a replica through 5.9 kohm.
+
+Replicas that do not track at ss and ff
+   The kit's corner threshold shift depends on the total width of an
+   instance, so a 1/32 copy drawn as one narrower device carried 3 % less
+   than a unit of the stage at ss and ff (*scratch*). The CS stage, its
+   switches and the follower are therefore written as m copies of one unit
+   device, and the hold replica uses single units. For the same reason k
+   vbn units drawn as one device with nf = k do not carry exactly k times
+   50 uA at ss and ff.
+
+Enable kick on held bias nodes
+   Each switch that turns on at enable takes channel and overlap charge
+   from a bias node that is held only through a high impedance. Three small
+   MIM capacitors from the enable drivers return that charge to the CS gate,
+   the cascode gate and vbn. With them the LNA output and rf_tail settle
+   within 1 % in 6.2 to 9.3 ns on the whole receiver (lna_enable, signoff
+   run).
+
+Bias, DAC and IF buffer
+-----------------------
+
+DAC steps at the corners
+   With units of w=1 l=2 the width-dependent corner shift gave 0.15 LSB of
+   DNL at ss. Units of w=2 l=4 halve it, to +0.063 LSB at ss and -0.045 LSB
+   at ff, with the output at 0.9 V and 1.62 V supply (*scratch* DAC sweep of
+   all 64 codes). 20 fixed-seed mismatch samples stayed monotonic, with a
+   worst DNL of 0.24 LSB.
+
+Tail mirror ratio
+   The tail reference diode sits at about 0.8 V, while the core's tail drain
+   sits at 0.65 to 0.7 V, so the 10:1 mirror with l = 0.15 um delivers about
+   0.9 mA rather than 1 mA at mid code (0.76 mA with the drain at 0.4 V in
+   the bias block's own bench). The trim absorbs this at tt.
+
+IF buffer enable kick
+   With the enable switch at the follower's drain, out rose to vdd in
+   power-down and the enable edge kicked the low-pass node, and through the
+   input resistor the core, by about 1 V. The switch now sits between the
+   current source and out, so out falls toward the input in power-down and
+   the kick is about 0.16 V (*scratch* buffer transient). Each buffer keeps
+   its 50 uA source diode flowing in power-down, 200 uA for the four, because
+   an 11 uA diode made out settle in 15 to 27 ns.
+
+Figures for the next step
+-------------------------
+
+All figures are from the schematic at tt unless a corner is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Figure
+     - Value
+     - Run
+   * - Exponent a of frequency against tail current
+     - 0.083: codes 0 and 63 (about 61 and 140 uA in the tail reference)
+       read 2.313 and 2.479 GHz
+     - ``signoff sim signoff/astriq.toml trim --corner tt``
+   * - Drift at a fixed code (27) and vtune 0.9 V
+     - +2.3 % at -20 C and 1.62 V, +4.4 % at -20 C and 1.98 V, -6.3 % at
+       85 C and 1.62 V, -3.7 % at 85 C and 1.98 V
+     - ``signoff sim signoff/astriq.toml reach --corner tt``
+   * - Tuning range at those four points
+     - about 5.5 % each, almost all of it between vtune 0.3 and 0.9 V,
+       because vb_cap sits at 0.9 V
+     - same run
+   * - Untrimmed frequency at mid code, 1.8 V, 27 C
+     - -15.4 % at ss, +25.0 % at ff (+0.46 % at tt)
+     - ``signoff sim signoff/astriq.toml trim --corner ss,ff``
+   * - Lowest tail drain voltage over the IF window at ss
+     - 0.465 V at code 32 (0.67 V at tt, 0.90 V at ff)
+     - ``signoff sim signoff/astriq.toml quadrature --corner tt,ss,ff --samples 0``
+   * - Time of one run of the whole receiver
+     - 11.4 s for 30 ns, 27.8 s for 100 ns at tt on one core, timed while a
+       sign-off run loaded the other cores
+     - ``astriq.receiver.simulate`` timed in a script
+   * - Runs that CI makes
+     - 94 transients of the whole receiver and 12 LNA deck runs, about
+       2.5 minutes on 8 cores
+     - ``signoff run signoff/astriq.toml``
+
+The spread at 1.8 V and 27 C is -15 % to +25 %, against a trim range of
+7 % at the exponent measured. With a of about 0.08 no tail-current range
+that keeps the cell oscillating can cover it, so the next issue must give
+the frequency a stronger dependence on the trimmed current (for example a
+swing fixed independently of the current, which moves the cell toward true
+relaxation), or trim another element.
