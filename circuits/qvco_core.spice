@@ -11,7 +11,8 @@ xi vdd vss en rf_tail lo_ip lo_in if_ip if_in load_ip load_in relax_cell
 xq vdd vss en rf_tail lo_qp lo_qn if_qp if_qn load_qp load_qn relax_cell
 
 * TIMING CAPACITORS
-* about 265 fF, the dominant capacitance that sets 2.41 GHz at tt
+* about 265 fF, the dominant capacitance. The core alone gives 2.43 GHz with this size
+* and 100 uA in the tail reference (tables/cell_frequency.csv), and the receiver 2.41 GHz at code 27
 xcti if_ip if_in sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
 xctq if_qp if_qn sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
 
