@@ -5,8 +5,9 @@
 * LO LOW-PASS
 * about 15 kohm, so the timing node sees a light resistive load at the LO
 xrin in lowpass vss sky130_fd_pr__res_high_po w=0.35 l=14
-* about 100 fF, with the follower's gate a corner of 99 MHz at tt and 82 MHz at ss
-xcin lowpass vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* about 50 fF. With the follower and its 1 pF load the buffer is 3 dB down at 126 MHz (tt)
+* and 115 MHz (ss), loses 0.5 to 0.7 dB at 40 MHz and rejects the LO by 48 dB
+xcin lowpass vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * FOLLOWER
 * lvt with its body on its source, Vsg about 0.44 (tt), 0.61 (ss), 0.26 V (ff) at 0.3 mA

@@ -122,9 +122,24 @@ Core conversion gain
         - 2.408
         - +0.48
         - 8.8 (LNA gain 9.2 dB)
+      * - IF buffer low-pass capacitor halved (kept)
+        - 2.419
+        - -0.81
+        - 11.7 (buffer -0.48 dB)
+      * - that, with coupling resistors 20 kohm and a smaller timing capacitor
+        - 2.418
+        - -0.64
+        - 11.9
+      * - that, with R2 at 6 kohm
+        - 2.417
+        - -0.61
+        - 12.0 (IF purity fell to 32 dB)
 
    None of these moves the core by more than 1.5 dB at the same LO, and the
-   wider tail costs more LNA gain than it gives. The first scratch core, whose
+   wider tail costs more LNA gain than it gives. We kept only the smaller
+   low-pass capacitor in the IF buffer, which still rejects the LO by 48 dB.
+   A larger R2 gains 0.2 dB of LNA gain but lets the enable kick on rf_tail
+   decay slowly enough to spoil the IF purity. The first scratch core, whose
    coupling had its corner at 26 MHz and whose MOSCap bias was 37 kohm, gave
    +3.8 dB at 2.34 GHz. The source impedance at the IF and the coupling at
    the IF set the gain, and this is the first item of the next issue.
@@ -155,6 +170,16 @@ Enable kick on held bias nodes
    the cascode gate and vbn. With them the LNA output and rf_tail settle
    within 1 % in 6.2 to 9.3 ns on the whole receiver (lna_enable, signoff
    run).
+
+Noise set-up
+   Before trusting lna_noise we checked the .noise set-up once: a divider
+   of two 50 ohm resistors gave 0.644 nV/rtHz at its output, and a
+   res_high_po of about 1.3 kohm gave 4.63 nV/rtHz, so the kit's poly
+   resistors make thermal noise (*scratch*, tt, 1 GHz). lna_noise uses a
+   noiseless 50 ohm source and adds the source noise at 290 K, so the figure
+   follows the standard definition at every corner temperature. Its output is
+   rf_tail with the whole receiver attached, so any noise that the core
+   sends back into rf_tail at its DC operating point is counted too.
 
 Bias, DAC and IF buffer
 -----------------------
