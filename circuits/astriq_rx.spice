@@ -1,5 +1,3 @@
-* ASTRIQ receiver front end, top level
-
 .include bias.spice
 .include trim_dac.spice
 .include lna.spice

@@ -1,5 +1,3 @@
-* Bias block: reference mirror, PMOS distribution, MOSCap bias and tail reference
-
 .subckt bias vdd vss iref i_dac vbn ib_lna vbp_load vb_cap vbp_dac rf_tail
 
 * REFERENCE DIODE

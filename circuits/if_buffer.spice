@@ -1,5 +1,3 @@
-* IF buffer: LO low-pass and PMOS source follower
-
 .subckt if_buffer vdd vss en in out vbn
 
 * LO LOW-PASS

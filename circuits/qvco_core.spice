@@ -1,5 +1,3 @@
-* Quadrature RC relaxation VCO whose cells are single-balanced mixers
-
 .include relax_cell.spice
 
 .subckt qvco_core vdd vss en rf_tail vtune vbp_load vb_cap if_ip if_in if_qp if_qn

@@ -1,5 +1,3 @@
-* Cross-coupled RC relaxation cell with one commutated tail source
-
 .subckt relax_cell vdd vss en rf_tail outp outn srcp srcn gatep gaten
 
 * LOADS

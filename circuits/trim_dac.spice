@@ -1,5 +1,3 @@
-* 6-bit binary-weighted PMOS trim DAC, unit 1.25 uA
-
 .subckt trim_dac vdd vss vbp_dac trim0 trim1 trim2 trim3 trim4 trim5 i_dac
 
 * CODE INVERTERS

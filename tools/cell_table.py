@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Build the frequency table of the QVCO-mixer core from ngspice transients at tt."""
 
 import os
 import sys

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Build the gm/ID design tables of the SKY130 1.8 V transistors from ngspice DC sweeps."""
 
 import argparse
 import math
@@ -176,7 +175,7 @@ def write_table(device, curves, output):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Build the gm/ID tables of the SKY130 1.8 V transistors from ngspice DC sweeps.")
     parser.add_argument("--out", default=str(ROOT / "tables"), help="folder of the tables")
     parser.add_argument("--work", default=str(ROOT / "build" / "gmid"), help="folder of decks and logs")
     parser.add_argument("devices", nargs="*", default=list(DEVICES), help="devices to sweep")
