@@ -241,8 +241,8 @@ All figures are from the schematic at tt unless a corner is named.
        sign-off run loaded the other cores
      - ``astriq.receiver.simulate`` timed in a script
    * - Runs that CI makes
-     - 94 transients of the whole receiver and 12 LNA deck runs, about
-       2.5 minutes on 8 cores
+     - 98 transients of the whole receiver and 12 LNA deck runs, 2 minutes
+       24 seconds on 8 cores in a clean clone
      - ``signoff run signoff/astriq.toml``
 
 The spread at 1.8 V and 27 C is -15 % to +25 %, against a trim range of

@@ -33,20 +33,21 @@ All figures are from the schematic with estimated wire loads, from `signoff run 
 
 | Figure | Specification | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| Conversion gain (dB) | at least 12 | 10.9 | not measured | not measured | chain |
+| Conversion gain (dB) | at least 12 | 11.5 | not measured | not measured | chain |
 | LNA S11 (dB) | -8 or better | -9.9 | -8.0 | -9.7 | lna_ac |
 | LNA noise figure (dB) | 7 or less | 5.0 | 4.0 | 6.3 | lna_noise |
 | I/Q phase error (deg) | 4 or less | 0.01 | not measured | not measured | chain |
-| Start-up (ns) | 20 or less | 7.8 | not measured | not measured | startup |
+| Start-up (ns) | 20 or less | 7.0 | not measured | not measured | startup |
 | Power (mW) | 18 or less | 13.5 | | | chain |
-| Trim error (%) | 1 or less | 0.04 | trim fails | trim fails | trim |
+| Trim error (%) | 1 or less | 0.05 | trim fails | trim fails | trim |
 | Trim range margin (%) | at least 0 | 2.9 | -13.3 | -19.0 | trim |
 | Tuning reach margin (%) | at least 0 | -6.0 | not measured | not measured | reach |
-| IF purity (dB) | at least 25 | 53.3 | | | chain |
+| IF purity (dB) | at least 25 | 53.0 | | | chain |
 | IF frequency error (MHz) | 0.5 or less | 0.02 | not measured | not measured | chain |
 | LNA phase margin (deg) | at least 45 | 113 | 109 | 121 | lna_loop |
-| LNA enable settling (ns) | 20 or less | 8.3 | 6.2 | 9.3 | lna_enable |
-| Mismatch phase error, 3 sigma (deg) | 5 or less (stretch) | 21.1 | | | quadrature |
+| LNA enable settling (ns) | 20 or less | 8.3 | 6.2 | 9.4 | lna_enable |
+| Start-up sequence error (deg), project row | 45 or less | 0.0 | not measured | not measured | startup |
+| Mismatch phase error, 3 sigma over 20 samples (deg) | 5 or less (stretch) | 21.2 | | | quadrature |
 
 "Not measured" means that the bench trims first at 1.8 V and 27 C of its own process, and the trim cannot reach 2.41 GHz there. Every open row, with its reason, is in `signoff/pending`, which CI prints.
 
@@ -76,7 +77,7 @@ The project needs the sign-off command `signoff`, which judges the design agains
 
 ## Simulation cost
 
-One short run (30 ns of the whole receiver) takes about 11 s and one long run (100 ns) about 28 s at tt on one core (timed while the sign-off run loaded the other cores). The sign-off run makes 94 transients of the whole receiver and 12 LNA deck runs, and takes about 2.5 minutes on 8 cores.
+One short run (30 ns of the whole receiver) takes about 11 s and one long run (100 ns) about 28 s at tt on one core (timed while the sign-off run loaded the other cores). The sign-off run makes 98 transients of the whole receiver and 12 LNA deck runs, and took 2 minutes 24 seconds on 8 cores in a clean clone.
 
 ## Documents
 
