@@ -2,7 +2,7 @@
 
 ASTRIQ is an inductorless 2.41 GHz receiver front end for SKY130, delivered as a hard macro with production frequency trim. A 50 ohm RF input is amplified by a shunt-shunt feedback LNA and down-converted to a 40 MHz low IF by a quadrature RC relaxation VCO whose two cells are also single-balanced mixers. The LO is trimmed in production by a 6-bit PMOS current DAC and tuned in operation by MOSCaps. The macro runs from 1.62 to 1.98 V and -20 to 85 C.
 
-This is the first cut. Every block is on transistors, and the whole receiver down-converts a tone with clean I and Q IF at typical. Most rows at the slow and fast corners are still open, mainly because the tail current moves the LO too little for the trim DAC to cover the process spread (see the design notes).
+This is the first cut. Every block is on transistors, and the whole receiver down-converts a tone with clean I and Q IF at typical. The conversion gain is 11.5 dB at typical against the 12 dB required, because the core itself gives only about -1 dB. Most rows at the slow and fast corners are still open, mainly because the tail current moves the LO too little for the trim DAC to cover the process spread (see the design notes).
 
 ```
                           vtune (10 kohm)
