@@ -1,5 +1,9 @@
+import fcntl
+import hashlib
 import os
+import pickle
 import re
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -7,8 +11,8 @@ import numpy as np
 
 from astriq import MeasurementError
 from astriq.iftone import Tone, conversion_gain_db, fit_tone
-from astriq.ngspice import run_deck
-from astriq.trim import TrimReading, read_cells
+from astriq.ngspice import SOLVER_LINE, run_transient
+from astriq.trim import read_cells
 from astriq.waveform import check_trace, read_wrdata, window
 from astriq.waveform import lo_reading as cell_reading
 
@@ -21,10 +25,11 @@ NOMINAL = {"vdd": 1.8, "temp": 27.0}
 VTUNE_RANGE = (0.3, 1.5)
 VTUNE_MID = 0.9
 
-# Design law of the trim, ln f = ln f(32) + s (code - 32) + c (code - 32)^2, fitted to
-# codes 0, 32 and 63 of the receiver with the extracted core at tt (design notes, trim on capacitance).
-TRIM_SLOPE = 7.2e-3
-TRIM_CURVATURE = -1.8e-5
+# Design law of the trim, ln f = ln f(32) + s (code - 32) + c (code - 32)^2. The
+# procedure replayed on the extracted receiver's readings at tt, ss and ff found the
+# best code at each with these (design notes, trim procedure at ss).
+TRIM_SLOPE = 7.0e-3
+TRIM_CURVATURE = 5.0e-5
 
 EN_EDGE = 1e-9
 EDGE = 100e-12
@@ -149,10 +154,8 @@ def deck(point, run):
     lines += ["xdut vdd 0 rf_in vtune iref en trim0 trim1 trim2 trim3 trim4 trim5 if_ip if_in if_qp if_qn astriq_rx"]
     lines += _kick_sources(run.kick)
 
-    # KLU orders the many varactor nodes of the MOSCap banks better than the default solver.
-    # Gear integration, a tighter reltol and a shunt on every node, because the kit's
-    # cap_var_lvt can diverge on the first time step (cosh out of range) without them.
-    lines += [".option klu method=gear itl4=200 reltol=1e-4 rshunt=1e12"]
+    # KLU, or the sparse solver where KLU diverges (astriq.ngspice.run_transient)
+    lines += [SOLVER_LINE]
 
     saves = [f"v({node})" for node in LO_NODES] + list(run.saves)
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
@@ -164,7 +167,7 @@ def deck(point, run):
 def simulate(point, run):
     """Run one transient in its own folder and return its record."""
     folder = point.folder / run.name
-    run_deck(folder, f"{run.name}.spice", deck(point, run))
+    run_transient(folder, f"{run.name}.spice", deck(point, run))
     return read_wrdata(folder / f"{run.name}.txt")
 
 
@@ -218,23 +221,68 @@ def tone_amplitude(t, v, frequency, start=None, stop=None, others=()):
 
 SHORT_STOP = 30e-9
 SHORT_START = 15e-9
+# The trim reads later, when the tail bias has recovered from enable: over 15 to 30 ns
+# the LO at ss read 0.35 % below its value at 80 ns (design notes, enable settling).
+TRIM_STOP = 60e-9
+TRIM_START = 40e-9
+
+
+TRIM_CACHE = ROOT / "build" / "trim_cache"
+
+
+def _trim_key(point):
+    """Hash of all that a trim at 1.8 V and 27 C depends on.
+
+    Comments, and the header's .temp and vdd lines, are left out, because the trim
+    runs set 1.8 V and 27 C themselves, so the four reach points of one corner
+    and the other benches at that corner share one trim. The models, seed and
+    mismatch switches stay in, and so do the netlist, the top level and the
+    source of the procedure.
+    """
+    digest = hashlib.sha256()
+    header = [line for line in point.header.read_text().splitlines()
+              if not re.match(r"(?i)\s*(\*|\.temp\b|\.param\s+vdd\s*=)", line)]
+    digest.update("\n".join(header).encode())
+    # The sign-off command heads each bench's netlist with a comment that names the bench.
+    digest.update("\n".join(line for line in point.netlist.read_text().splitlines()
+                            if not line.lstrip().startswith("*")).encode())
+    digest.update(TOP_LEVEL.read_bytes())
+    for module in ("receiver.py", "trim.py", "waveform.py", "ngspice.py"):
+        digest.update((ROOT / "astriq" / module).read_bytes())
+    return digest.hexdigest()
 
 
 def trim_receiver(point, readings=None):
     """Trim at 1.8 V and 27 C of the point's own process, vtune at mid range.
 
     Each reading is also kept in `readings` by code, so a caller can report
-    what was measured when the procedure itself fails.
+    what was measured when the procedure itself fails. A trim that succeeded is
+    kept in build/trim_cache under the hash of its inputs, and a bench at the
+    same process, netlist and seed takes it from there; a process that finds the
+    lock held waits for the trim in progress. A failed trim is not kept.
     """
     from astriq.trim import trim
 
     kept = {} if readings is None else readings
 
     def measure(code):
-        kept[code] = lo_reading(point, Run(f"trim_code{code}", SHORT_STOP, code, nominal=True), SHORT_START)
+        kept[code] = lo_reading(point, Run(f"trim_code{code}", TRIM_STOP, code, nominal=True), TRIM_START)
         return kept[code]
 
-    return trim(measure, TARGET_HZ, TRIM_SLOPE, TRIM_CURVATURE)
+    TRIM_CACHE.mkdir(parents=True, exist_ok=True)
+    key = _trim_key(point)
+    stored = TRIM_CACHE / f"{key}.pickle"
+    with open(TRIM_CACHE / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if stored.is_file():
+            result = pickle.loads(stored.read_bytes())
+            print(f"trim taken from {stored}, made at {result[1]}", file=sys.stderr)
+            return result[0]
+        result = trim(measure, TARGET_HZ, TRIM_SLOPE, TRIM_CURVATURE)
+        partial = stored.with_suffix(".partial")
+        partial.write_bytes(pickle.dumps((result, str(point.folder))))
+        partial.replace(stored)
+        return result
 
 
 def tune_lo(point, code, tolerance=0.005, runs=4):

@@ -35,29 +35,38 @@ xr2 tail_ref rf_tail vss sky130_fd_pr__res_high_po w=0.35 l=1.9
 xmlna ib_lna vbp_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=40 ad=11.6 as=12.18 pd=11.6 ps=16.18
 
 * PMOS LOAD BIAS
-* 40 units = 50 uA into an NMOS diode, copied 1:1 into the load diode. The current comes
+* 40 units = 50 uA into an NMOS diode, copied 1:4 into the load diode. The current comes
 * from the PMOS side because a vbn fraction moves 20 % over the corners. l=4 keeps the
 * copy within 2 % while its drain sits 0.2 to 0.8 V above the diode's.
 xmldsrc ldsink vbp_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=40 ad=11.6 as=12.2 pd=11.6 ps=16.2
 xmlddio ldsink ldsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=4 nf=5 ad=4.35 as=4.35 pd=6.74 ps=6.74
-xmldcpy vbp_load ldsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=4 nf=5 ad=4.35 as=4.35 pd=6.74 ps=6.74
-* five core load units as a diode at 50 uA, 1/4 of one load. At 10 uA the coupling
-* capacitors' kick at enable took 15 ns to recover, so the diode is stiffer and decoupled.
-xmload vbp_load vbp_load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=5 ad=1.74 as=1.74 pd=3.74 ps=3.74
+xmldcpy vbp_load ldsink vss vss sky130_fd_pr__nfet_01v8 w=100 l=4 nf=20 ad=17.4 as=17.4 pd=26.96 ps=26.96
+* 20 core load units as a diode at 200 uA. The rails and drains rise at enable and kick
+* vbp_load through the load gates and the coupling capacitors: 5 units at 50 uA took
+* 40 mV (tt) and 64 mV (ss) and 20 ns to recover, and moved the LO with them. Four times
+* the gm recovers within 10 ns.
+xmload vbp_load vbp_load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=20 ad=6.96 as=6.96 pd=14.96 ps=14.96
 * about 2 pF to vdd
 xcload vbp_load vdd sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * MOSCAP BIAS
-* 8 units = 10 uA down a res_high_po ladder on a weakly inverted lvt diode. The taps fall by
+* 128 units = 160 uA down a res_high_po ladder on a weakly inverted lvt diode. The taps fall by
 * 0.4 to 0.7 mV/K, which moves the banks toward less capacitance when hot and cancels part of
 * the core's own drift. The three lower taps bias the trim sub-banks and the top one the tuning
-* bank, which centres its C-V step near vtune 0.9 V.
-xmcap vb_tune vbp_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=8 ad=2.32 as=2.9 pd=2.32 ps=6.9
-xrlad4 vb_tune vb_trim3 vss sky130_fd_pr__res_high_po w=0.35 l=4.6 $ 0.05 V
-xrlad3 vb_trim3 vb_trim2 vss sky130_fd_pr__res_high_po w=0.35 l=28.3 $ 0.3 V
-xrlad2 vb_trim2 vb_trim1 vss sky130_fd_pr__res_high_po w=0.35 l=28.3 $ 0.3 V
-xrlad1 vb_trim1 ladder_base vss sky130_fd_pr__res_high_po w=0.35 l=5.1 $ 0.06 V
-xmlad ladder_base ladder_base vss vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=8 ad=11.6 as=13.05 pd=11.6 ps=23.05 $ 0.125 uA/um, weak inversion
+* bank, which centres its C-V step near vtune 0.9 V. At 10 uA the upper taps sat behind 60 to
+* 70 kohm, and the four bank gates on a tap then relaxed from the enable kick in 360 to 430 ns;
+* at 160 uA the slowest takes about 100 ns (design notes, bias time constants).
+* The ladder's source has its own PMOS diode, fed by a copy of the load bias's NMOS diode,
+* because 128 units on vbp_dac added about 8 pF to it and the LNA, fed from vbp_dac, then
+* settled in 39 ns at ss (lna_enable) instead of 10 ns.
+xmladcpy vbp_lad ldsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=4 nf=5 ad=4.35 as=4.35 pd=6.74 ps=6.74
+xmladdio vbp_lad vbp_lad vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=40 ad=11.6 as=12.2 pd=11.6 ps=16.2
+xmcap vb_tune vbp_lad vdd vdd sky130_fd_pr__pfet_01v8_lvt w=256 l=4 nf=128 ad=37.12 as=37.7 pd=37.12 ps=41.7
+xrlad4 vb_tune vb_trim3 vss sky130_fd_pr__res_high_po w=5.73 l=4.78 $ 0.05 V
+xrlad3 vb_trim3 vb_trim2 vss sky130_fd_pr__res_high_po w=5.73 l=30.68 $ 0.3 V
+xrlad2 vb_trim2 vb_trim1 vss sky130_fd_pr__res_high_po w=5.73 l=30.68 $ 0.3 V
+xrlad1 vb_trim1 ladder_base vss sky130_fd_pr__res_high_po w=5.73 l=5.31 $ 0.06 V
+xmlad ladder_base ladder_base vss vss sky130_fd_pr__nfet_01v8_lvt w=1280 l=1 nf=128 ad=185.6 as=187.05 pd=185.6 ps=197.05 $ 0.125 uA/um, weak inversion
 * 0.8 pF on each tap, which holds it against what the gate resistors pass at the LO
 xcladt1 vb_trim1 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcladt2 vb_trim2 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
@@ -71,6 +80,7 @@ cw_tail_ref tail_ref vss 10f
 cw_rf_tail rf_tail vss 20f
 cw_ib_lna ib_lna vss 20f
 cw_vbp_load vbp_load vss 30f
+cw_vbp_lad vbp_lad vss 15f
 cw_vb_trim1 vb_trim1 vss 20f
 cw_vb_trim2 vb_trim2 vss 20f
 cw_vb_trim3 vb_trim3 vss 20f

@@ -55,7 +55,9 @@ xrc_qn load_qn vbp_load vss sky130_fd_pr__res_high_po w=0.35 l=4
 * the C-V step over the vtrim span and keeps the trim steps even. The tuning bank sits on the top
 * bias, which centres its step at vtune 0.9 V. Units stay at w=16 l=0.5 or smaller, because
 * the gate and well resistance of a wider varactor spoils its Q.
-* 80 kohm against 0.8 pF gives 2 pi 40 MHz R C of 16, so the banks do not load the IF.
+* About 64 kohm against 0.8 pF gives 2 pi 40 MHz R C of 13 at tt and 10.3 at ff, where both are
+* lowest, so the banks do not load the IF. 80 kohm made the gates relax more slowly from the
+* enable kick (design notes, bias time constants).
 
 * if_ip
 xca_trim1_ip if_ip trim1_ip sky130_fd_pr__cap_mim_m3_1 w=20 l=20
@@ -63,24 +65,24 @@ xcv_trim1_ip_0 trim1_ip wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xcv_trim1_ip_1 trim1_ip wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xcv_trim1_ip_2 trim1_ip wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xcv_trim1_ip_3 trim1_ip wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
-xrb_trim1_ip trim1_ip vb_trim1 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrb_trim1_ip trim1_ip vb_trim1 vss sky130_fd_pr__res_high_po w=0.35 l=64
 xca_trim2_ip if_ip trim2_ip sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcv_trim2_ip_0 trim2_ip wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xcv_trim2_ip_1 trim2_ip wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xcv_trim2_ip_2 trim2_ip wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xcv_trim2_ip_3 trim2_ip wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
-xrb_trim2_ip trim2_ip vb_trim2 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrb_trim2_ip trim2_ip vb_trim2 vss sky130_fd_pr__res_high_po w=0.35 l=64
 xca_trim3_ip if_ip trim3_ip sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcv_trim3_ip_0 trim3_ip wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xcv_trim3_ip_1 trim3_ip wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xcv_trim3_ip_2 trim3_ip wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xcv_trim3_ip_3 trim3_ip wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
-xrb_trim3_ip trim3_ip vb_trim3 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrb_trim3_ip trim3_ip vb_trim3 vss sky130_fd_pr__res_high_po w=0.35 l=64
 xca_tune_ip if_ip tune_ip sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcv_tune_ip_0 tune_ip wtune vss sky130_fd_pr__cap_var_lvt w=12 l=0.5
 xcv_tune_ip_1 tune_ip wtune vss sky130_fd_pr__cap_var_lvt w=12 l=0.5
 xcv_tune_ip_2 tune_ip wtune vss sky130_fd_pr__cap_var_lvt w=12 l=0.5
-xrb_tune_ip tune_ip vb_tune vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrb_tune_ip tune_ip vb_tune vss sky130_fd_pr__res_high_po w=0.35 l=64
 
 * if_in
 xca_trim1_in if_in trim1_in sky130_fd_pr__cap_mim_m3_1 w=20 l=20
@@ -88,24 +90,24 @@ xcv_trim1_in_0 trim1_in wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xcv_trim1_in_1 trim1_in wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xcv_trim1_in_2 trim1_in wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xcv_trim1_in_3 trim1_in wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
-xrb_trim1_in trim1_in vb_trim1 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrb_trim1_in trim1_in vb_trim1 vss sky130_fd_pr__res_high_po w=0.35 l=64
 xca_trim2_in if_in trim2_in sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcv_trim2_in_0 trim2_in wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xcv_trim2_in_1 trim2_in wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xcv_trim2_in_2 trim2_in wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xcv_trim2_in_3 trim2_in wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
-xrb_trim2_in trim2_in vb_trim2 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrb_trim2_in trim2_in vb_trim2 vss sky130_fd_pr__res_high_po w=0.35 l=64
 xca_trim3_in if_in trim3_in sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcv_trim3_in_0 trim3_in wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xcv_trim3_in_1 trim3_in wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xcv_trim3_in_2 trim3_in wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xcv_trim3_in_3 trim3_in wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
-xrb_trim3_in trim3_in vb_trim3 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrb_trim3_in trim3_in vb_trim3 vss sky130_fd_pr__res_high_po w=0.35 l=64
 xca_tune_in if_in tune_in sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcv_tune_in_0 tune_in wtune vss sky130_fd_pr__cap_var_lvt w=12 l=0.5
 xcv_tune_in_1 tune_in wtune vss sky130_fd_pr__cap_var_lvt w=12 l=0.5
 xcv_tune_in_2 tune_in wtune vss sky130_fd_pr__cap_var_lvt w=12 l=0.5
-xrb_tune_in tune_in vb_tune vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrb_tune_in tune_in vb_tune vss sky130_fd_pr__res_high_po w=0.35 l=64
 
 * if_qp
 xca_trim1_qp if_qp trim1_qp sky130_fd_pr__cap_mim_m3_1 w=20 l=20
@@ -113,24 +115,24 @@ xcv_trim1_qp_0 trim1_qp wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xcv_trim1_qp_1 trim1_qp wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xcv_trim1_qp_2 trim1_qp wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xcv_trim1_qp_3 trim1_qp wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
-xrb_trim1_qp trim1_qp vb_trim1 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrb_trim1_qp trim1_qp vb_trim1 vss sky130_fd_pr__res_high_po w=0.35 l=64
 xca_trim2_qp if_qp trim2_qp sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcv_trim2_qp_0 trim2_qp wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xcv_trim2_qp_1 trim2_qp wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xcv_trim2_qp_2 trim2_qp wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xcv_trim2_qp_3 trim2_qp wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
-xrb_trim2_qp trim2_qp vb_trim2 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrb_trim2_qp trim2_qp vb_trim2 vss sky130_fd_pr__res_high_po w=0.35 l=64
 xca_trim3_qp if_qp trim3_qp sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcv_trim3_qp_0 trim3_qp wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xcv_trim3_qp_1 trim3_qp wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xcv_trim3_qp_2 trim3_qp wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xcv_trim3_qp_3 trim3_qp wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
-xrb_trim3_qp trim3_qp vb_trim3 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrb_trim3_qp trim3_qp vb_trim3 vss sky130_fd_pr__res_high_po w=0.35 l=64
 xca_tune_qp if_qp tune_qp sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcv_tune_qp_0 tune_qp wtune vss sky130_fd_pr__cap_var_lvt w=12 l=0.5
 xcv_tune_qp_1 tune_qp wtune vss sky130_fd_pr__cap_var_lvt w=12 l=0.5
 xcv_tune_qp_2 tune_qp wtune vss sky130_fd_pr__cap_var_lvt w=12 l=0.5
-xrb_tune_qp tune_qp vb_tune vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrb_tune_qp tune_qp vb_tune vss sky130_fd_pr__res_high_po w=0.35 l=64
 
 * if_qn
 xca_trim1_qn if_qn trim1_qn sky130_fd_pr__cap_mim_m3_1 w=20 l=20
@@ -138,24 +140,24 @@ xcv_trim1_qn_0 trim1_qn wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xcv_trim1_qn_1 trim1_qn wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xcv_trim1_qn_2 trim1_qn wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xcv_trim1_qn_3 trim1_qn wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
-xrb_trim1_qn trim1_qn vb_trim1 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrb_trim1_qn trim1_qn vb_trim1 vss sky130_fd_pr__res_high_po w=0.35 l=64
 xca_trim2_qn if_qn trim2_qn sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcv_trim2_qn_0 trim2_qn wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xcv_trim2_qn_1 trim2_qn wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xcv_trim2_qn_2 trim2_qn wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xcv_trim2_qn_3 trim2_qn wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
-xrb_trim2_qn trim2_qn vb_trim2 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrb_trim2_qn trim2_qn vb_trim2 vss sky130_fd_pr__res_high_po w=0.35 l=64
 xca_trim3_qn if_qn trim3_qn sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcv_trim3_qn_0 trim3_qn wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xcv_trim3_qn_1 trim3_qn wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xcv_trim3_qn_2 trim3_qn wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xcv_trim3_qn_3 trim3_qn wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
-xrb_trim3_qn trim3_qn vb_trim3 vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrb_trim3_qn trim3_qn vb_trim3 vss sky130_fd_pr__res_high_po w=0.35 l=64
 xca_tune_qn if_qn tune_qn sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcv_tune_qn_0 tune_qn wtune vss sky130_fd_pr__cap_var_lvt w=12 l=0.5
 xcv_tune_qn_1 tune_qn wtune vss sky130_fd_pr__cap_var_lvt w=12 l=0.5
 xcv_tune_qn_2 tune_qn wtune vss sky130_fd_pr__cap_var_lvt w=12 l=0.5
-xrb_tune_qn tune_qn vb_tune vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrb_tune_qn tune_qn vb_tune vss sky130_fd_pr__res_high_po w=0.35 l=64
 
 * CONTROL WELLS
 xrwell_tune vtune wtune vss sky130_fd_pr__res_high_po w=0.35 l=5 $ about 5 kohm of isolation
@@ -165,7 +167,7 @@ xrwell_trim vtrim wtrim vss sky130_fd_pr__res_high_po w=0.35 l=5
 * A tenth of a half cell, always on. Its load is lighter than RL because the running sources sit
 * about 0.14 V above the balanced point, and hold must sit where they run
 xrep_head rep_rail vss vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrep_load rep_rail rep_drain vss sky130_fd_pr__res_high_po w=0.35 l=1.7 $ trimmed so that hold lands within 3 mV of the running source average at tt, ss and ff
+xrep_load rep_rail rep_drain vss sky130_fd_pr__res_high_po w=0.35 l=1.25 $ trimmed on the extracted core so that hold lands near the running source average at tt, ss and ff
 xrep_pair rep_drain rep_drain hold vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrep_switch hold rep_drain rep_tail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrep_source rep_tail rf_tail vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58

@@ -51,9 +51,11 @@ xcs5 i_dac vbp_dac src5 vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 nf=32 ad=9.28 a
 * VTRIM
 * about 16 kohm, 1.25 V at code 63, 20 mV per code
 xrtrim i_dac vss vss sky130_fd_pr__res_high_po w=0.35 l=16
-* the filter pole is near 100 kHz, which is far below the IF because vtrim is static
-xrfilter i_dac vtrim vss sky130_fd_pr__res_high_po w=0.35 l=50
-xcfilter vtrim vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* about 10 kohm and 1.3 pF: with xrtrim the pole is near 5 MHz, eight times below the IF, and the
+* kick that enable passes to vtrim through the trim wells decays in about 35 ns. The first
+* filter (50 kohm, 3.3 pF) took about 210 ns (design notes, bias time constants).
+xrfilter i_dac vtrim vss sky130_fd_pr__res_high_po w=0.35 l=10
+xcfilter vtrim vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * ESTIMATED WIRING
 cw_i_dac i_dac vss 15f

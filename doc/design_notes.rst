@@ -414,8 +414,8 @@ Trim on capacitance
 The tail current is now fixed at 1.4 mA per cell (a 140 uA reference) and
 the trim acts on capacitance. Each pair source carries three trim sub-banks
 and one tuning bank of cap_var_lvt. Every sub-bank is AC-coupled to the
-source through a 20 um MIM and biased through 80 kohm from a tap of a
-res_high_po ladder. The trim DAC's current through 16 kohm makes vtrim
+source through a 20 um MIM and biased through 80 kohm (64 kohm since the
+enable settling work below) from a tap of a res_high_po ladder. The trim DAC's current through 16 kohm makes vtrim
 (20 mV per code at tt), which sits on the n-wells of the trim sub-banks. The
 figures below are from *scratch* core-alone runs with ideal bias sources
 unless a bench is named.
@@ -650,4 +650,173 @@ Varactor divergence
    With the extracted core, runs at some codes still stopped on the first
    time step with cosh out of range, with gear and 200 Newton iterations.
    A tighter reltol (1e-4) or a 1e12 ohm shunt on every node each cured it
-   on the failing decks, and the transient decks now use both.
+   on the decks that had failed, but the next sign-off run still lost 8 of
+   12 tuning reach runs (all at vtune 0.3 V) and 3 of 20 mismatch samples
+   to it. On those 8 reach decks, cut to their first nanosecond
+   (*scratch*), KLU failed 8 of 8 with reltol 1e-4 and the shunt, 1 of 8
+   with neither, 1 of 8 with gmin 1e-15 and 2 of 8 with the trapezoidal
+   rule: whether a deck diverges changes with any small change of the
+   matrix. The sparse solver ran all 8 with each set of options, and moved
+   the LO of a full reach run by 0.01 % against itself with reltol 1e-4.
+   It is slower, though: 477 s for a 150 ns receiver run and 47 to 69 s
+   for 30 ns (``signoff sim signoff/astriq.toml trim --corner tt``), about
+   2.6 times KLU's time on long runs. The decks therefore run with KLU
+   (gear, no tighter reltol, no shunt), and a run that KLU stops with the
+   cosh divergence runs again with the sparse solver; both decks and logs
+   stay in the run's folder (``astriq.ngspice.run_transient``).
+
+Enable settling on the extracted core
+-------------------------------------
+
+The last sign-off run read the trimmed LO over 15 to 30 ns after enable,
+but its own 400 ns start-up runs showed the LO still rising after that:
+2398.9 MHz at 20 ns and 2412.7 MHz at 380 ns at tt, and 2473.6 against
+2493.7 MHz at ss, where the trimmed LO thus settled 3.5 % above
+2.41 GHz while the trim bench read 0.9 % (startup and trim, signoff run).
+The mismatch samples drifted by up to 4 % within 60 ns at mid code, which
+left 12 of 20 quadrature runs with a fit window that the record did not
+cover. A receiver run of 200 ns with the main nodes saved (*scratch*, at
+the trimmed codes) showed three causes:
+
+vbp_load kicked at enable
+   The rails and drains rise at enable and kick vbp_load through the load
+   gates and the coupling capacitors, by 40 mV at tt and 64 mV at ss, and
+   the 50 uA diode took about 20 ns to bring it back. The load diode is now
+   20 units at 200 uA, copied 1:4 from the same NMOS diode, and vbp_load is
+   back within 1 mV at 10 ns (*scratch*). It costs 0.27 mW.
+
+Hold offset on the extracted core
+   The hold replica was trimmed on the schematic. On the extracted core the
+   running sources sat 20 mV (tt), 25 mV (ss) and 21 mV (ff) above hold, and
+   that step reached the bank gates through the coupling MIMs. The replica
+   load is now l = 1.25 um instead of 1.7 um, and the sources run within
+   2 mV of hold at the three corners (*scratch*, extracted core).
+
+Slow ladder taps
+   The ladder carried 10 uA, so its upper taps sat behind 60 to 70 kohm, and
+   the four bank gates on one tap could only relax together through it. A
+   deck of the bias block with the sixteen bank gates modelled (their R_b,
+   MIM and varactors, the sources and wells held) and 16 fC put on every
+   gate at once (*scratch*, tt) gave the slowest relaxations below. The
+   ladder now carries 160 uA on the same current density in its diode, and
+   the bank resistors are 64 kohm, the shortest that keeps 2 pi 40 MHz R_b
+   C_ac at 10.3 at ff, where both R_b (57 kohm) and C_ac (0.72 pF) are
+   lowest. The ladder costs 0.27 mW more.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Ladder and R_b
+        - Gates on vb_trim1
+        - Gates on vb_trim3
+        - Gates on vb_tune
+      * - 10 uA, 80 kohm
+        - 128 ns
+        - 427 ns
+        - 363 ns
+      * - 160 uA, 80 kohm
+        - 81 ns
+        - 123 ns
+        - 113 ns
+      * - 160 uA, 64 kohm
+        - 71 ns
+        - 108 ns
+        - 101 ns
+
+   The wider ladder resistors (w = 5.73 um) spread differently over the
+   corners: with the same taps at tt, the upper taps sit 19 mV higher at ss
+   and 22 mV lower at ff than before (*scratch* operating points).
+
+After the three changes the sources and taps are within 2 mV of their final
+values by 30 ns, and the
+LO at the trimmed code read over 15 to 30 ns lies 0.18 % (tt), 0.35 % (ss)
+and 0.1 % (ff) below its value at 80 to 120 ns (*scratch*, 150 ns runs of the
+receiver with the extracted core). What is left follows rf_tail, which
+enable pulls about 3.5 mV low and which recovers in about 15 ns as the
+LNA output recovers behind C2. The trim bench now reads its error over the
+last 20 ns of a 150 ns run at the chosen code, and the start-up bench
+prints how far the 15 to 30 ns reading lies from its final LO
+(``short_reading_offset_pct``).
+
+Bias time constants
+   Every bias node that enable disturbs, with the time constant in which it
+   recovers. The slowest, the bank gates on the upper taps at ss, sets the
+   start-up run at 650 ns, five times 128 ns.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Node
+        - Time constant
+        - From
+      * - bank gates on vb_trim3 and vb_tune, with their taps
+        - 108 ns (tt), 128 ns (ss), 88 ns (ff)
+        - the bank deck above, at each corner (*scratch*)
+      * - bank gates on vb_trim1 and vb_trim2
+        - 71 ns (tt), 83 ns (ss), 60 ns (ff) on vb_trim1
+        - the bank deck above (*scratch*)
+      * - vtrim
+        - about 34 ns: (10 + 16) kohm times 1.3 pF. The first filter,
+          (50 + 16) kohm times 3.3 pF, took about 210 ns
+        - sizes
+      * - rf_tail and tail_ref
+        - about 15 ns, following the LNA output behind C2
+        - the receiver run above (*scratch*)
+      * - LNA bias nodes and output
+        - within 1 % in 12 ns or less at tt, ss and ff
+        - lna_enable, signoff run
+      * - vbp_load
+        - within 1 mV at 10 ns
+        - the receiver run above (*scratch*)
+      * - wtrim, wtune
+        - about 2 ns: 5 kohm times their 0.27 and 0.06 pF of wiring, behind
+          vtrim and the vtune pin
+        - sizes and the extracted netlist
+      * - vbn
+        - about 1.4 ns: 1.4 kohm times 1 pF
+        - sizes
+      * - hold
+        - held by the replica in power-down and off the sources once enabled
+        - the circuit
+
+Ladder source on vbp_dac
+   The first 160 uA ladder source was 128 DAC units (w = 256 um, l = 4 um)
+   on vbp_dac. Their 8 pF or so of gate slowed vbp_dac, which also feeds the
+   LNA reference, and the LNA then settled in 38.6 ns at ss against 20 ns
+   (lna_enable, signoff run). The ladder source now has its own PMOS diode,
+   fed by an NMOS copy of the load bias's diode, and the LNA settles in
+   3.2 ns at ss (``signoff sim signoff/astriq.toml lna_enable --corner ss``).
+   Units of l = 1 um or 0.5 um on vbp_dac would have loaded it less, but
+   they carried 1.2 to 1.4 times the current and halved the taps'
+   temperature coefficient (*scratch* operating points), so they were not
+   used.
+
+Trim procedure at ss
+   On the extracted receiver at ss the procedure ran codes 32, 50, 47 and
+   46 and stopped at 46, 0.88 % above 2.41 GHz by its own 15 to 30 ns
+   readings and 1.38 % by the settled reading (trim, signoff run). The LO
+   at ss bends sharply near the target: 0.95 % per code from code 32 to 46
+   and 0.27 % per code from 46 to 50, so the secant through codes 32 and 50
+   overshot. The procedure was replayed on that run's readings at tt, ss
+   and ff (*scratch*, ln f interpolated linearly between the measured
+   codes) for design slopes from 4e-3 to 1.6e-2 per code and curvatures
+   from -3e-4 to 1e-4. A slope of 7.0e-3 with a curvature of +5e-5 found
+   the best code at all three corners (37, 45 and 30), where the law fitted
+   at tt alone (7.2e-3 and -1.8e-5) missed ss by one code. The trim runs now
+   last 60 ns and read the LO over 40 to 60 ns, after the tail bias has
+   recovered.
+
+Mismatch samples still drift
+   In mismatch sample 2 at tt (mid code) rf_tail started 32 mV below its
+   power-down value at 5 ns and rose by 31 mV over the first 80 ns, and the LO
+   with it from 2.19 to 2.29 GHz; the ladder, vbp_load and hold changes left
+   this unchanged (*scratch*, 120 ns runs with that sample's seed). The
+   cause, the LNA's output level at enable in that sample, has not been
+   looked into further. The quadrature bench now places its tone 40 MHz above
+   the LO read over its fit window, in a run identical to the tone run.
+   With that bench 17 of the 20 samples gave a value (signoff run): a mean
+   of +1.2 degrees and a sigma of 8.6 degrees, -24.8 to +27.1 degrees at
+   3 sigma against the stretch row's 5 degrees. Cell I led cell Q by 82 to
+   102 degrees in all 17, so none flipped the sequence. Samples 2, 3 and 18
+   gave no IF tone within 25 % of 40 MHz, because their LO still moved over
+   the fit window. No change of the coupling was tried in this revision.

@@ -219,14 +219,18 @@ and the revised plan was read once more before the redesign.
      - high
      - A PMOS header cuts each cell's drain current in power-down, and two
        switches hold the pair sources at a replica of their running average,
-       within 6 mV at tt, ss and ff.
-     - startup bench at every corner, with its final values from a 400 ns run.
+       within 2 mV at tt, ss and ff on the extracted core. The ladder that
+       biases the banks carries 160 uA, so the slowest bias node that enable
+       disturbs recovers in 128 ns (ss).
+     - startup bench at every corner, with its final values from a 650 ns
+       run, five times the slowest time constant listed in the design notes,
+       and its short_reading_offset_pct.
    * - R
      - A low MOSCap bias resistor puts the coupling capacitors from the
        sources to ground at the IF.
      - high
-     - Every bank gate is biased through 80 kohm against 0.8 pF, 2 pi 40 MHz
-       R C of 16.
+     - Every bank gate is biased through 64 kohm against 0.8 pF, 2 pi 40 MHz
+       R C of 13 at tt and 10.3 at ff, where R and C are both lowest.
      - chain bench (core_gain_db) at every corner.
    * - S
      - A one-run core bench judges an untrimmed core, and rows bound to the

@@ -50,3 +50,46 @@ def test_deck_errors_raise(tmp_path, deck):
 def test_missing_deck(tmp_path):
     with pytest.raises(MeasurementError):
         run_deck(tmp_path, "absent.spice")
+
+
+# SOLVER FALLBACK
+
+FAKE_NGSPICE = """#!/bin/sh
+# stands in for ngspice: diverges when the deck selects KLU, else runs
+if grep -q "option klu" "$2"; then
+    echo "Error: -1367.24 out of range for cosh"
+    exit 1
+fi
+echo "solver = sparse"
+"""
+
+
+def fake_ngspice(tmp_path, text):
+    program = tmp_path / "fake_ngspice"
+    program.write_text(text)
+    program.chmod(0o755)
+    return str(program)
+
+
+def test_transient_falls_back_to_sparse_on_divergence(tmp_path):
+    from astriq.ngspice import SOLVER_LINE, run_transient
+    program = fake_ngspice(tmp_path, FAKE_NGSPICE)
+    log = run_transient(tmp_path / "run", "t.spice", f"title\n{SOLVER_LINE}\n.end\n", program)
+    assert "solver = sparse" in log
+    assert "option klu" in (tmp_path / "run" / "t_klu.spice").read_text()
+    assert "cosh" in (tmp_path / "run" / "t_klu.log").read_text()
+    assert "option klu" not in (tmp_path / "run" / "t.spice").read_text()
+
+
+def test_transient_other_failure_is_raised(tmp_path):
+    from astriq.ngspice import SOLVER_LINE, run_transient
+    program = fake_ngspice(tmp_path, "#!/bin/sh\necho 'Error: no such vector'\nexit 1\n")
+    with pytest.raises(MeasurementError, match="no such vector"):
+        run_transient(tmp_path / "run", "t.spice", f"title\n{SOLVER_LINE}\n.end\n", program)
+    assert not (tmp_path / "run" / "t_klu.spice").exists()
+
+
+def test_transient_needs_the_solver_line(tmp_path):
+    from astriq.ngspice import run_transient
+    with pytest.raises(MeasurementError, match="exactly once"):
+        run_transient(tmp_path, "t.spice", "title\n.end\n")

@@ -6,7 +6,7 @@ import pytest
 from astriq import MeasurementError
 from astriq.iftone import if_frequency_error, iq_phase_error_deg, purity_db, worst_purity_db
 from astriq.receiver import (IF_HZ, IF_SAVES, KICK_RMS, KICK_STEP, LONG_STOP, Point, Run, available_amplitude, deck,
-                             downconversion, long_run, tone_amplitude, top_level, window_lo)
+                             _trim_key, downconversion, long_run, tone_amplitude, top_level, window_lo)
 from astriq.waveform import Record
 
 
@@ -215,3 +215,30 @@ def test_long_run_readings_fail_on_bad_records():
         silent[name] = np.full(silent["time"].size, 1.4)
     with pytest.raises(MeasurementError):
         window_lo(silent)
+
+
+# TRIM CACHE KEY
+
+def _header_point(tmp_path, name, text):
+    folder = tmp_path / name
+    folder.mkdir()
+    header, netlist = folder / "header.spice", folder / "cells.spice"
+    header.write_text(text)
+    netlist.write_text("* cells\nr1 a b 1k\n")
+    return Point(header, netlist, folder, 1.8, 27.0, "tt")
+
+
+def test_trim_key_ignores_supply_and_temperature(tmp_path):
+    cold = _header_point(tmp_path, "cold", "* tt temp=-20 vdd=1.62\n.option seed=1\n.temp -20\n.param vdd=1.62\n")
+    hot = _header_point(tmp_path, "hot", "* tt temp=85 vdd=1.98\n.option seed=1\n.temp 85\n.param vdd=1.98\n")
+    hot.netlist.write_text("* The cells of bench reach\nr1 a b 1k\n")
+    assert _trim_key(cold) == _trim_key(hot)
+
+
+def test_trim_key_follows_seed_and_netlist(tmp_path):
+    one = _header_point(tmp_path, "one", ".option seed=1\n.temp 27\n")
+    two = _header_point(tmp_path, "two", ".option seed=2\n.temp 27\n")
+    three = _header_point(tmp_path, "three", ".option seed=1\n.temp 27\n")
+    three.netlist.write_text("* cells\nr1 a b 2k\n")
+    assert _trim_key(one) != _trim_key(two)
+    assert _trim_key(one) != _trim_key(three)

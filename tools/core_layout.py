@@ -30,9 +30,9 @@ MOS = {
 RES = {
     "rl":       (1.41, 1.6),
     "couple":   (0.35, 4),
-    "bank":     (0.35, 80),
+    "bank":     (0.35, 64),
     "well":     (0.35, 5),
-    "rep_load": (0.35, 1.7),
+    "rep_load": (0.35, 1.25),
 }
 MIM = {"timing": 5, "couple": 7, "bank": 20, "hold": 10}
 BANKS = [
