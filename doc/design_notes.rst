@@ -662,7 +662,7 @@ Varactor divergence
    for 30 ns (``signoff sim signoff/astriq.toml trim --corner tt``), about
    2.6 times KLU's time on long runs. The decks therefore run with KLU
    (gear, no tighter reltol, no shunt), and a run that KLU stops with the
-   cosh divergence runs again with the sparse solver; both decks and logs
+   cosh divergence runs again with the sparse solver. Both decks and logs
    stay in the run's folder (``astriq.ngspice.run_transient``).
 
 Enable settling on the extracted core
@@ -809,10 +809,10 @@ Trim procedure at ss
 Mismatch samples still drift
    In mismatch sample 2 at tt (mid code) rf_tail started 32 mV below its
    power-down value at 5 ns and rose by 31 mV over the first 80 ns, and the LO
-   with it from 2.19 to 2.29 GHz; the ladder, vbp_load and hold changes left
-   this unchanged (*scratch*, 120 ns runs with that sample's seed). The
-   cause, the LNA's output level at enable in that sample, has not been
-   looked into further. The quadrature bench now places its tone 40 MHz above
+   with it from 2.19 to 2.29 GHz. The ladder, vbp_load and hold changes left
+   this unchanged (*scratch*, 120 ns runs with that sample's seed). Whether the
+   LNA's output level at enable causes it in that sample has not been
+   checked. The quadrature bench now places its tone 40 MHz above
    the LO read over its fit window, in a run identical to the tone run.
    With that bench 17 of the 20 samples gave a value (signoff run): a mean
    of +1.2 degrees and a sigma of 8.6 degrees, -24.8 to +27.1 degrees at

@@ -2,7 +2,7 @@
 
 ASTRIQ is an inductorless 2.41 GHz receiver front end for SKY130, delivered as a hard macro with production frequency trim. A 50 ohm RF input is amplified by a shunt-shunt feedback LNA and down-converted to a 40 MHz low IF by a quadrature RC relaxation VCO whose two cells are also single-balanced mixers. The LO is trimmed in production by a 6-bit PMOS current DAC and tuned in operation by MOSCaps. The macro runs from 1.62 to 1.98 V and -20 to 85 C.
 
-The LO is now trimmed on capacitance: the trim DAC makes vtrim, which sets three MOSCap trim sub-banks on each pair source, and the tail current is fixed. The core is drawn by `tools/core_layout.py`, and every receiver bench simulates its extracted netlist. On the extracted core the trim covers 2.41 GHz at tt, ss and ff, but the conversion gain misses 12 dB (8.9 dB at ff), because the drawn core's wiring softens the cell's switching. Every open row, with its reason, is in `signoff/pending`.
+The LO is trimmed on capacitance. The trim DAC makes vtrim, which sets three MOSCap trim sub-banks on each pair source, and the tail current is fixed. The core is drawn by `tools/core_layout.py`, and every receiver bench simulates its extracted netlist. On the extracted core the trim reaches 2.41 GHz within 1 % at tt, ss and ff and vtune holds it over supply and temperature, but the conversion gain misses 12 dB at ff, because the drawn core's wiring softens the cell's switching. Every open item, with its reason, is in `signoff/pending`.
 
 ```
                           vtune (10 kohm)
@@ -71,7 +71,7 @@ The project needs the sign-off command `signoff`, which judges the design agains
 
 ## Simulation cost
 
-One short run (30 ns of the whole receiver) takes about 11 s and one long run (100 ns) about 28 s at tt on one core (timed while the sign-off run loaded the other cores). The sign-off run makes 98 transients of the whole receiver and 12 LNA deck runs, and took 2 minutes 24 seconds on 8 cores in a clean clone.
+The receiver benches run the whole receiver with the extracted core. A 30 ns run takes about 50 to 70 s on one core while the other cores are loaded, and the start-up benches run 450 to 650 ns, five times the slowest bias time constant that enable disturbs (design notes). CI_TIME_SENTENCE
 
 ## Documents
 
