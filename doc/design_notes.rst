@@ -665,6 +665,13 @@ Varactor divergence
    cosh divergence runs again with the sparse solver. Both decks and logs
    stay in the run's folder (``astriq.ngspice.run_transient``).
 
+   In the CI run of commit f60eb70 the tuning reach run at ss, -20 C,
+   1.98 V and vtune 0.3 V diverged with both solvers. Cut to its first
+   nanosecond, that deck also diverged with the sparse solver under gear,
+   under the trapezoidal rule and with reltol 1e-4 and the shunt, and with
+   KLU and reltol 1e-4 (*scratch*). This one is not a matter of the matrix
+   solver, and its cause has not been found.
+
 Enable settling on the extracted core
 -------------------------------------
 

@@ -2,7 +2,7 @@
 
 ASTRIQ is an inductorless 2.41 GHz receiver front end for SKY130, delivered as a hard macro with production frequency trim. A 50 ohm RF input is amplified by a shunt-shunt feedback LNA and down-converted to a 40 MHz low IF by a quadrature RC relaxation VCO whose two cells are also single-balanced mixers. The LO is trimmed in production by a 6-bit PMOS current DAC and tuned in operation by MOSCaps. The macro runs from 1.62 to 1.98 V and -20 to 85 C.
 
-The LO is trimmed on capacitance. The trim DAC makes vtrim, which sets three MOSCap trim sub-banks on each pair source, and the tail current is fixed. The core is drawn by `tools/core_layout.py`, and every receiver bench simulates its extracted netlist. On the extracted core the trim reaches 2.41 GHz within 1 % at tt, ss and ff and vtune holds it over supply and temperature, but the conversion gain misses 12 dB at ff, because the drawn core's wiring softens the cell's switching. Every open item, with its reason, is in `signoff/pending`.
+The LO is trimmed on capacitance. The trim DAC makes vtrim, which sets three MOSCap trim sub-banks on each pair source, and the tail current is fixed. The core is drawn by `tools/core_layout.py`, and every receiver bench simulates its extracted netlist. On the extracted core the trim reaches 2.41 GHz within 1 % at tt, ss and ff and vtune holds it over supply and temperature at every point that ran, but the conversion gain misses 12 dB at ff, because the drawn core's wiring softens the cell's switching. Every open item, with its reason, is in `signoff/pending`.
 
 ```
                           vtune (10 kohm)
@@ -28,20 +28,31 @@ The LO is trimmed on capacitance. The trim DAC makes vtrim, which sets three MOS
 
 ## Results
 
-Figures from the extracted core in the receiver were taken from `signoff sim signoff/astriq.toml ...` runs while the design was finished, and the LNA rows from the schematic. The full table of the final sign-off run is written by `signoff run` to `build/signoff/astriq/spec/table.md`.
+The figures below are from the CI run of commit f60eb70 on a clean clone (`.ci/run`, 2026-12-23), with the extracted core in the receiver and the LNA, bias, DAC and IF buffers from their schematics. Each process corner runs at its own supply and temperature (tt 1.8 V and 27 C, ss 1.62 V and -20 C, ff 1.98 V and 85 C), the trim rows at 1.8 V and 27 C, and the tuning reach at the four supply and temperature extremes of each process. Power and IF purity are rows at tt only. The full table is written by `signoff run` to `build/signoff/astriq/spec/table.md`.
 
 | Figure | Specification | tt | ss | ff | From |
 |---|---|---|---|---|---|
-| Conversion gain (dB) | at least 12 | 13.4 (schematic) | | 8.9 | extracted core, chain |
-| Core gain (dB) | +0.5 floor | +1.1 (schematic) | | -4.4 | extracted core, chain |
-| LNA gain (dB) | 14.5 floor | 16.5 | 17.3 | 14.0 | schematic, lna_ac |
-| LNA S11 (dB) | -8 or better | -18.6 | -12.5 | -17.9 | schematic, lna_ac |
-| LNA noise figure (dB) | 7 or less | 5.2 | 4.1 | 6.5 | schematic, lna_noise |
-| Trim range, codes 0 and 63 (GHz) | covers 2.41 | 1.745 to 2.752 | 1.602 to 2.474 | 1.990 to 3.182 | extracted core, scratch runs of the receiver |
-| IF frequency error (MHz) | 0.5 or less | | | 0.56 | extracted core, chain |
-| Core I/Q phase error near 2.41 GHz | 4 deg or less | met | met | met | extracted core, core bench |
+| Conversion gain (dB) | at least 12 | 12.1 | 13 | 8.93 | extracted core |
+| I/Q phase error (deg) | 4 or less | 3.11 | 2.14 | 2.31 | extracted core |
+| IF purity (dB) | at least 25 | 31.2 |  |  | extracted core |
+| IF frequency error (MHz) | 0.5 or less | 0.414 | 0.224 | 0.273 | extracted core |
+| Start-up (ns) | 20 or less | 2.74 | 2.67 | 2.74 | extracted core |
+| Sequence error (deg) | 45 or less | 2.54 | 2.86 | 2.29 | extracted core |
+| Supply power (mW) | 18 or less | 15.9 |  |  | extracted core |
+| Trim error at 1.8 V, 27 C (%) | 1 or less | 0.541 | 0.696 | 0.189 | extracted core |
+| Trim range margin (%) | at least 0 | 15 | 2.5 | 16.9 | extracted core |
+| Tuning reach margin, worst point (%) | at least 0 | 2.06 | 1.16 (3 of 4 points, ss at -20 C and 1.98 V gave no value) | 1.68 | extracted core |
+| LNA S11 (dB) | -8 or better | -18.6 | -12.5 | -17.9 | schematic |
+| LNA noise figure (dB) | 7 or less | 5.16 | 4.13 | 6.47 | schematic |
+| LNA loop phase margin (deg) | at least 45 | 80.7 | 73.2 | 97.6 | schematic |
+| LNA settling (ns) | 20 or less | 1.17 | 3.23 | 10.5 | schematic |
+| LNA gain in the chain (dB) | | 16.1 | 17.1 | 13.8 | schematic LNA, extracted core load |
+| Core gain (dB) | | -3.41 | -3.32 | -4.4 | extracted core |
+| IF buffer gain (dB) | | -0.465 | -0.649 | -0.379 | schematic |
+| Codes 0 and 63 (GHz) | | 1.752 to 2.772 | 1.607 to 2.470 | 2.003 to 3.224 | extracted core |
+| Start-up run's LO over 15 to 30 ns against its final LO (%) | | -0.11 | -0.76 | -0.06 | extracted core |
 
-Empty cells were not measured on the final design in this session.
+The 20 fixed-seed mismatch samples of the quadrature bench are a stretch row. All 20 gave a value in that run, from -20.5 to +26.3 degrees at 3 sigma against 5 degrees, and cell I led cell Q by 78 to 99 degrees in every sample, so none flipped the sequence.
 
 ## Tools and commands
 
@@ -71,7 +82,7 @@ The project needs the sign-off command `signoff`, which judges the design agains
 
 ## Simulation cost
 
-The receiver benches run the whole receiver with the extracted core. A 30 ns run takes about 50 to 70 s on one core while the other cores are loaded, and the start-up benches run 450 to 650 ns, five times the slowest bias time constant that enable disturbs (design notes). CI_TIME_SENTENCE
+The receiver benches run the whole receiver with the extracted core. A 30 ns run takes about 50 to 70 s on one core while the other cores are loaded, and the start-up benches run 450 to 650 ns, five times the slowest bias time constant that enable disturbs (design notes). That CI run took 65 minutes on 8 cores and ended in SIGNOFF FAIL on the receiver, before the core configuration ran. The receiver's spec check took 3893 s. Its only failure outside the pending list was the tuning reach at ss, -20 C and 1.98 V, where ngspice diverged on the first time step with both solvers (design notes, varactor divergence). The 30-minute CI target is not met.
 
 ## Documents
 
