@@ -237,7 +237,9 @@ def _trim_key(point):
     runs set 1.8 V and 27 C themselves, so the four reach points of one corner
     and the other benches at that corner share one trim. The models, seed and
     mismatch switches stay in, and so do the netlist, the top level and the
-    source of the procedure.
+    source of the procedure. The kit's model files are named in the header but
+    their contents are not hashed, so build/trim_cache must be cleared after a
+    kit update.
     """
     digest = hashlib.sha256()
     header = [line for line in point.header.read_text().splitlines()

@@ -2,7 +2,7 @@ import numpy as np
 
 from astriq import MeasurementError
 from astriq.iftone import lo_lead_deg
-from astriq.ngspice import run_transient
+from astriq.ngspice import SOLVER_LINE, run_transient
 from astriq.receiver import ROOT, TARGET_HZ, point_from_environment, report
 from astriq.trim import check_reading, read_cells
 from astriq.waveform import read_wrdata
@@ -49,7 +49,7 @@ cin if_in 0 1p
 cqp if_qp 0 1p
 cqn if_qn 0 1p
 ikick 0 xcore.lo_ip pulse(0 50u 1.5n 20p 20p 80p 1)
-* TRANSIENT SOLVER
+{solver}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -66,7 +66,7 @@ def simulate(point, number, vtrim):
     folder = point.folder / f"core{number}"
     saves = " ".join(f"v({node})" for node in LO_NODES)
     run_transient(folder, "core.spice", DECK.format(header=point.header, netlist=point.netlist, circuits=ROOT / "circuits",
-                                               vtrim=vtrim, saves=saves, stop=STOP))
+                                               vtrim=vtrim, saves=saves, stop=STOP, solver=SOLVER_LINE))
     record = read_wrdata(folder / "core.txt")
     v_i = record[f"v({LO_NODES[0]})"] - record[f"v({LO_NODES[1]})"]
     v_q = record[f"v({LO_NODES[2]})"] - record[f"v({LO_NODES[3]})"]

@@ -30,7 +30,7 @@ def main():
     tones = [fit_tone(t, record[f"v(if_{cell}p)"] - record[f"v(if_{cell}n)"], rf_hz - lo_run, lo_run, periods=FIT_PERIODS)
              for cell in "iq"]
 
-    # The LO lead of cell I over cell Q shows the sequence; a flipped sample reads near -90.
+    # The LO lead of cell I over cell Q shows the sequence. A flipped sample reads near -90.
     report(phase_error_deg=iq_phase_error_deg(*tones), lo_ghz=lo_hz / 1e9,
            lo_lead_deg=lo_lead_deg(t, lo_i, lo_q, start=FIT_START),
            tail_drain_min_v=float(np.min(window(t, record[TAIL], FIT_START)[1])))

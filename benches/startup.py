@@ -26,8 +26,8 @@ def main():
         raise MeasurementError(f"the settling run ends at {t[-1]:.6g} s, before {stop:.6g} s")
     settle = max(settle_time(t, lo_i, EN_EDGE), settle_time(t, lo_q, EN_EDGE))
 
-    # The trim and tuning benches read the LO from SHORT_START to SHORT_STOP. How far
-    # that reading lies from the final LO shows what the short runs leave out.
+    # The reach and tuning runs read the LO from SHORT_START to SHORT_STOP. How far
+    # that reading lies from the final LO shows what those short runs leave out.
     final = lo_reading(t, lo_i, start=stop - FINAL_WINDOW).frequency
     short = lo_reading(t, lo_i, start=SHORT_START, stop=SHORT_STOP).frequency
 

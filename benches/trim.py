@@ -4,10 +4,9 @@ from astriq import MeasurementError
 from astriq.receiver import SHORT_START, SHORT_STOP, TARGET_HZ, Run, lo_reading, point_from_environment, report, trim_receiver
 from astriq.trim import UNTRIMMED_CODE, check_reading, range_margin_pct
 
-# The search reads the LO from SHORT_START to SHORT_STOP, while the tail bias still
-# recovers from the enable kick (0.1 to 0.35 % low on the extracted core). The
-# error is read over the last 20 ns of a 150 ns run at the chosen code, ten
-# times the tail bias's recovery (design notes, bias time constants).
+# The error is read over the last 20 ns of a 150 ns run at the chosen code, ten
+# times the tail bias's recovery from enable, because the search's own readings
+# end at 60 ns (design notes, bias time constants).
 SETTLED_STOP = 150e-9
 SETTLED_WINDOW = 20e-9
 

@@ -679,7 +679,7 @@ The last sign-off run read the trimmed LO over 15 to 30 ns after enable,
 but its own 400 ns start-up runs showed the LO still rising after that:
 2398.9 MHz at 20 ns and 2412.7 MHz at 380 ns at tt, and 2473.6 against
 2493.7 MHz at ss, where the trimmed LO thus settled 3.5 % above
-2.41 GHz while the trim bench read 0.9 % (startup and trim, signoff run).
+2.41 GHz while the trim bench read 0.9 % (startup and trim, sign-off run of commit 93b6849).
 The mismatch samples drifted by up to 4 % within 60 ns at mid code, which
 left 12 of 20 quadrature runs with a fit window that the record did not
 cover. A receiver run of 200 ns with the main nodes saved (*scratch*, at
@@ -790,7 +790,8 @@ Ladder source on vbp_dac
    The first 160 uA ladder source was 128 DAC units (w = 256 um, l = 4 um)
    on vbp_dac. Their 8 pF or so of gate slowed vbp_dac, which also feeds the
    LNA reference, and the LNA then settled in 38.6 ns at ss against 20 ns
-   (lna_enable, signoff run). The ladder source now has its own PMOS diode,
+   (lna_enable, full sign-off run of the working tree before commit
+   5478fca). The ladder source now has its own PMOS diode,
    fed by an NMOS copy of the load bias's diode, and the LNA settles in
    3.2 ns at ss (``signoff sim signoff/astriq.toml lna_enable --corner ss``).
    Units of l = 1 um or 0.5 um on vbp_dac would have loaded it less, but
@@ -801,7 +802,7 @@ Ladder source on vbp_dac
 Trim procedure at ss
    On the extracted receiver at ss the procedure ran codes 32, 50, 47 and
    46 and stopped at 46, 0.88 % above 2.41 GHz by its own 15 to 30 ns
-   readings and 1.38 % by the settled reading (trim, signoff run). The LO
+   readings and 1.38 % by the settled reading (trim, the same run). The LO
    at ss bends sharply near the target: 0.95 % per code from code 32 to 46
    and 0.27 % per code from 46 to 50, so the secant through codes 32 and 50
    overshot. The procedure was replayed on that run's readings at tt, ss
@@ -821,9 +822,11 @@ Mismatch samples still drift
    LNA's output level at enable causes it in that sample has not been
    checked. The quadrature bench now places its tone 40 MHz above
    the LO read over its fit window, in a run identical to the tone run.
-   With that bench 17 of the 20 samples gave a value (signoff run): a mean
+   With that bench 17 of the 20 samples gave a value (the same run): a mean
    of +1.2 degrees and a sigma of 8.6 degrees, -24.8 to +27.1 degrees at
    3 sigma against the stretch row's 5 degrees. Cell I led cell Q by 82 to
    102 degrees in all 17, so none flipped the sequence. Samples 2, 3 and 18
    gave no IF tone within 25 % of 40 MHz, because their LO still moved over
-   the fit window. No change of the coupling was tried in this revision.
+   the fit window. In the CI run of commit f60eb70 all 20 gave a value, from
+   -20.5 to +26.3 degrees at 3 sigma, with cell I leading by 78 to 99
+   degrees. No change of the coupling was tried in this revision.

@@ -82,7 +82,7 @@ The project needs the sign-off command `signoff`, which judges the design agains
 
 ## Simulation cost
 
-The receiver benches run the whole receiver with the extracted core. A 30 ns run takes about 50 to 70 s on one core while the other cores are loaded, and the start-up benches run 450 to 650 ns, five times the slowest bias time constant that enable disturbs (design notes). That CI run took 65 minutes on 8 cores and ended in SIGNOFF FAIL on the receiver, before the core configuration ran. The receiver's spec check took 3893 s. Its only failure outside the pending list was the tuning reach at ss, -20 C and 1.98 V, where ngspice diverged on the first time step with both solvers (design notes, varactor divergence). The 30-minute CI target is not met.
+The receiver benches run the whole receiver with the extracted core. The start-up benches run 450 to 650 ns, five times the slowest bias time constant that enable disturbs (design notes). That CI run took 65 minutes on 8 cores and ended in SIGNOFF FAIL on the receiver, before the core configuration ran. The receiver's spec check took 3893 s. Its only failure outside the pending list was the tuning reach at ss, -20 C and 1.98 V, where ngspice diverged on the first time step with both solvers (design notes, varactor divergence). The 30-minute CI target is not met.
 
 ## Documents
 
