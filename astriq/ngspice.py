@@ -60,35 +60,40 @@ def run_deck(folder, deck, text=None, program=None):
 
 
 # TRANSIENT SOLVER
-# KLU runs the receiver about 2.6 times faster than the default sparse solver (a 150 ns
-# run took 477 s with sparse). With KLU the kit's cap_var_lvt diverged on the first time
-# step (cosh out of range) in 8 of 12 tuning reach runs and 3 of 20 mismatch samples,
-# with or without a tighter reltol or a node shunt, while the sparse solver ran all of
-# them (design notes, varactor divergence). So a transient runs with KLU first and, only
-# when KLU stops that way, again with the sparse solver. Both logs are kept.
-KLU_OPTIONS = ".option klu method=gear itl4=200"
-SPARSE_OPTIONS = ".option method=gear itl4=200"
+# The kit's cap_var_lvt overflows log(cosh()) on a Newton iterate far from the solution,
+# either in the plain operating-point solve (ngspice then recovers by gmin stepping) or
+# on the first time step (the run stops). Which deck does so changes with any small
+# change of the matrix, so a run that prints the overflow is repeated with the next
+# setting, and a run counts only when its log holds no error line (design notes,
+# varactor divergence). KLU is about 2.6 times faster than the sparse solver.
+TRANSIENT_TRIES = (
+    ".option klu method=gear itl4=200",
+    ".option klu method=gear itl4=200 noopiter",    # operating point from gmin stepping
+    ".option method=gear itl4=200",                 # sparse solver
+    ".option method=gear itl4=200 noopiter",
+)
 SOLVER_LINE = "* TRANSIENT SOLVER"
-KLU_DIVERGENCE = "out of range for cosh"
+OVERFLOW = "out of range for cosh"
 
 
 def run_transient(folder, deck, text, program=None):
-    """Run a deck whose solver options stand on the line SOLVER_LINE, KLU first.
+    """Run a deck whose solver options stand on the line SOLVER_LINE.
 
-    A run that KLU stops with the varactor's cosh divergence is repeated with
-    the sparse solver. Any other failure, or a failure of the sparse run, is
-    raised as it is.
+    The settings of TRANSIENT_TRIES are tried in order while a run prints the
+    varactor's overflow. Try n > 1 moves the earlier deck and log to
+    NAME_tryN-1.spice and .log. Any other failure, or the overflow on the last
+    try, is raised.
     """
     if text.count(SOLVER_LINE) != 1:
         raise MeasurementError(f"{deck}: the deck must hold the line {SOLVER_LINE!r} exactly once")
     folder = Path(folder)
-    try:
-        return run_deck(folder, deck, text.replace(SOLVER_LINE, KLU_OPTIONS), program)
-    except MeasurementError as error:
-        if KLU_DIVERGENCE not in str(error):
-            raise
     stem = Path(deck).stem
-    for suffix in (".spice", ".log"):
-        (folder / f"{stem}{suffix}").replace(folder / f"{stem}_klu{suffix}")
-    print(f"{folder / deck}: KLU diverged (cosh out of range), run again with the sparse solver", file=sys.stderr)
-    return run_deck(folder, deck, text.replace(SOLVER_LINE, SPARSE_OPTIONS), program)
+    for number, options in enumerate(TRANSIENT_TRIES, start=1):
+        try:
+            return run_deck(folder, deck, text.replace(SOLVER_LINE, options), program)
+        except MeasurementError as error:
+            if OVERFLOW not in str(error) or number == len(TRANSIENT_TRIES):
+                raise
+        for suffix in (".spice", ".log"):
+            (folder / f"{stem}{suffix}").replace(folder / f"{stem}_try{number}{suffix}")
+        print(f"{folder / deck}: try {number} ({options}) overflowed a varactor, trying again", file=sys.stderr)

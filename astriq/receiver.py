@@ -154,7 +154,7 @@ def deck(point, run):
     lines += ["xdut vdd 0 rf_in vtune iref en trim0 trim1 trim2 trim3 trim4 trim5 if_ip if_in if_qp if_qn astriq_rx"]
     lines += _kick_sources(run.kick)
 
-    # KLU, or the sparse solver where KLU diverges (astriq.ngspice.run_transient)
+    # SOLVER
     lines += [SOLVER_LINE]
 
     saves = [f"v({node})" for node in LO_NODES] + list(run.saves)

@@ -647,30 +647,102 @@ Conversion gain on the extracted core
    drain, load and bank gate nets, which a scratch run put at about 4 dB.
 
 Varactor divergence
-   With the extracted core, runs at some codes still stopped on the first
-   time step with cosh out of range, with gear and 200 Newton iterations.
-   A tighter reltol (1e-4) or a 1e12 ohm shunt on every node each cured it
-   on the decks that had failed, but the next sign-off run still lost 8 of
-   12 tuning reach runs (all at vtune 0.3 V) and 3 of 20 mismatch samples
-   to it. On those 8 reach decks, cut to their first nanosecond
-   (*scratch*), KLU failed 8 of 8 with reltol 1e-4 and the shunt, 1 of 8
-   with neither, 1 of 8 with gmin 1e-15 and 2 of 8 with the trapezoidal
-   rule: whether a deck diverges changes with any small change of the
-   matrix. The sparse solver ran all 8 with each set of options, and moved
-   the LO of a full reach run by 0.01 % against itself with reltol 1e-4.
-   It is slower, though: 477 s for a 150 ns receiver run and 47 to 69 s
-   for 30 ns (``signoff sim signoff/astriq.toml trim --corner tt``), about
-   2.6 times KLU's time on long runs. The decks therefore run with KLU
-   (gear, no tighter reltol, no shunt), and a run that KLU stops with the
-   cosh divergence runs again with the sparse solver. Both decks and logs
-   stay in the run's folder (``astriq.ngspice.run_transient``).
+   With the extracted core, some runs printed "out of range for cosh" from a
+   cap_var_lvt, and the benches stopped on that error line. Earlier notes
+   took it for a divergence on the first time step, and a tighter reltol, a
+   1e12 ohm node shunt, gmin 1e-15, the trapezoidal rule and the sparse
+   solver each cured some decks and not others (*scratch*). For a while a run
+   that KLU stopped this way ran again with the sparse solver, but in the CI
+   run of commit 1f76083 the tuning reach run at ss, -20 C, 1.98 V and vtune
+   0.3 V failed with both solvers.
 
-   In the CI run of commit f60eb70 the tuning reach run at ss, -20 C,
-   1.98 V and vtune 0.3 V diverged with both solvers. Cut to its first
-   nanosecond, that deck also diverged with the sparse solver under gear,
-   under the trapezoidal rule and with reltol 1e-4 and the shunt, and with
-   KLU and reltol 1e-4 (*scratch*). This one is not a matter of the matrix
-   solver, and its cause has not been found.
+   Cause: the logs of that run (``signoff sim signoff/astriq.toml reach
+   --corner ss --at temp=-20 --at vdd=1.98``) show that the error comes from
+   the plain Newton solve of the operating point, which ngspice tries first
+   from an all-zero guess. One iterate put at least 178 V across a varactor
+   (1421 times the smaller of the model's two C-V slopes, 0.125 V), the
+   model's log(cosh()) overflowed, and ngspice went on to dynamic gmin
+   stepping, which converged. Both the KLU and the sparse run then ran the
+   whole 30 ns transient and wrote all their data. The error line was real,
+   but the run had not failed.
+
+   The first fix was to start every operating point from gmin stepping
+   (``.option noopiter``). On that deck cut to 1 ns, the operating point
+   matched the one that gmin stepping had reached after the error in all 548
+   node voltages, and no error line was printed (*scratch*). But the next
+   ``signoff sim`` of the same point then stopped in its trim run at code
+   46: the operating point converged, and on the first time step Newton put
+   at least 850 V across a varactor (6806 slopes), again and again, down to
+   a 5e-24 s step ("timestep too small" at 40 fs). That deck had run
+   cleanly with KLU and the plain Newton solve. So the overflow comes both
+   ways, and which deck shows it changes with any small change of the
+   matrix or of the path to the operating point.
+
+   Fix: a run that prints the overflow is repeated with the next of four
+   settings: KLU, KLU with noopiter, the sparse solver, and the sparse solver
+   with noopiter. A run is taken only when its log holds no error line
+   (``astriq.ngspice.run_transient``, with tests), and every try's deck and
+   log stay in the run's folder. In the ``signoff sim`` run of that point
+   with this order, all three tuning reach runs printed the operating
+   point's overflow with KLU and then ran cleanly with KLU and noopiter,
+   with a margin of 2.73 %. None of its four trim runs printed it. Plain KLU
+   stays first because the rows met so far were read with it, and the next
+   note shows how far a figure can move with the path to the operating point.
+
+Function figure scatter
+   With KLU and noopiter first, ``signoff sim signoff/astriq.toml chain
+   --corner tt`` gave a function figure of 0.76 MHz against the 0.5 MHz limit,
+   where the CI run of commit f60eb70, with plain KLU, had given 0.414 MHz.
+   With plain KLU first again, the same ``signoff sim`` gave 0.414 MHz once
+   more, with trim code 37. The chain run with noopiter was then repeated
+   with the tone at half, the same and twice its level (-66, -60 and
+   -54 dBm) and compared with the run without the tone
+   (*scratch*, tt, code 37, vtune 0.939 V, LO read over 50 to 100 ns):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Tone
+        - LO shift
+        - 40 MHz FM of the LO
+        - LO shift over 20 to 50 ns
+      * - -66 dBm
+        - -0.17 MHz
+        - 0.30 MHz peak
+        - +0.44 MHz
+      * - -60 dBm
+        - +1.16 MHz
+        - 0.99 MHz peak
+        - +2.87 MHz
+      * - -54 dBm
+        - +0.09 MHz
+        - 0.88 MHz peak
+        - +0.11 MHz
+
+   The shift does not grow with the tone's level, so at -60 dBm the function
+   figure is set less by a steady pull than by how the tone disturbs the LO
+   while it is still settling from enable (the LO rises by about 10 MHz
+   between 15 and 65 ns) and by the FM at the IF that the 50 ns window does
+   not average out. A tone source of zero amplitude gave the quiet run's LO
+   exactly. The table's runs used trtol 1000 and had 25338 to 25342 time
+   points each, against 25339 for the chain run with the default trtol,
+   and the first set of runs with the default trtol scattered as much
+   (+2.09, +0.75 and +1.20 MHz), so the time grid is not the cause. The row
+   is met in CI with a figure from one draw of this scatter, and the margin
+   is not known. It stays open in the pending list (``function_scatter``).
+   A longer settling before the window, or a window of whole IF periods of
+   the measured IF, are the next steps.
+
+Time step
+   The receiver's transients cap the time step at 4 ps, and most steps of a
+   run sit at the cap, so the cap sets its time. On the tuning reach deck at
+   ss, -20 C, 1.98 V and vtune 0.3 V (30 ns, KLU, LO read over 15 to 30 ns;
+   *scratch*), 4, 6 and 8 ps gave 2.34547, 2.34427 and 2.34197 GHz in 67,
+   47 and 43 s. A 6 ps cap would have cut the CI time by about a third.
+   ``signoff sim signoff/astriq.toml chain --corner tt`` with it gave a
+   function figure of 0.63 MHz, which is inside the scatter of the previous
+   note, so that run tells nothing of the step. The cap stays at 4 ps, the
+   step with which the rows were met.
 
 Enable settling on the extracted core
 -------------------------------------

@@ -52,15 +52,16 @@ def test_missing_deck(tmp_path):
         run_deck(tmp_path, "absent.spice")
 
 
-# SOLVER FALLBACK
+# TRANSIENT SOLVER
 
+# stands in for ngspice: prints the varactor overflow unless the deck holds the given option text
 FAKE_NGSPICE = """#!/bin/sh
-# stands in for ngspice: diverges when the deck selects KLU, else runs
-if grep -q "option klu" "$2"; then
-    echo "Error: -1367.24 out of range for cosh"
-    exit 1
+if ! grep -q "{passes}" "$2"; then
+    echo "Error: 1421.3 out of range for cosh"
+    echo "Note: Dynamic gmin stepping completed"
+    exit 0
 fi
-echo "solver = sparse"
+echo "ran with: $(grep '^.option' "$2")"
 """
 
 
@@ -71,14 +72,37 @@ def fake_ngspice(tmp_path, text):
     return str(program)
 
 
-def test_transient_falls_back_to_sparse_on_divergence(tmp_path):
+def test_transient_runs_with_klu_first(tmp_path):
     from astriq.ngspice import SOLVER_LINE, run_transient
-    program = fake_ngspice(tmp_path, FAKE_NGSPICE)
+    log = run_transient(tmp_path / "run", "rc.spice", RC_DECK.replace(".control", f"{SOLVER_LINE}\n.control"))
+    options = [line for line in (tmp_path / "run" / "rc.spice").read_text().splitlines() if line.startswith(".option")]
+    assert options == [".option klu method=gear itl4=200"]
+    assert "KLU" in log
+    assert float(log.split("settle = ")[1].split()[0]) == pytest.approx(2.005e-9, abs=0.02e-9)
+
+
+@pytest.mark.parametrize("passes, tries", [
+    ("klu method=gear itl4=200 noopiter", 2),
+    ("^.option method=gear itl4=200$", 3),
+    ("^.option method=gear itl4=200 noopiter", 4),
+])
+def test_transient_tries_the_next_setting_after_an_overflow(tmp_path, passes, tries):
+    from astriq.ngspice import SOLVER_LINE, TRANSIENT_TRIES, run_transient
+    program = fake_ngspice(tmp_path, FAKE_NGSPICE.replace("{passes}", passes))
     log = run_transient(tmp_path / "run", "t.spice", f"title\n{SOLVER_LINE}\n.end\n", program)
-    assert "solver = sparse" in log
-    assert "option klu" in (tmp_path / "run" / "t_klu.spice").read_text()
-    assert "cosh" in (tmp_path / "run" / "t_klu.log").read_text()
-    assert "option klu" not in (tmp_path / "run" / "t.spice").read_text()
+    assert log.strip() == f"ran with: {TRANSIENT_TRIES[tries - 1]}"
+    for number in range(1, tries):
+        assert TRANSIENT_TRIES[number - 1] in (tmp_path / "run" / f"t_try{number}.spice").read_text()
+        assert "cosh" in (tmp_path / "run" / f"t_try{number}.log").read_text()
+    assert not (tmp_path / "run" / f"t_try{tries}.spice").exists()
+
+
+def test_transient_overflow_on_every_try_fails(tmp_path):
+    from astriq.ngspice import SOLVER_LINE, run_transient
+    program = fake_ngspice(tmp_path, FAKE_NGSPICE.replace("{passes}", "no deck holds this"))
+    with pytest.raises(MeasurementError, match="out of range for cosh"):
+        run_transient(tmp_path / "run", "t.spice", f"title\n{SOLVER_LINE}\n.end\n", program)
+    assert (tmp_path / "run" / "t_try3.log").is_file()
 
 
 def test_transient_other_failure_is_raised(tmp_path):
@@ -86,7 +110,7 @@ def test_transient_other_failure_is_raised(tmp_path):
     program = fake_ngspice(tmp_path, "#!/bin/sh\necho 'Error: no such vector'\nexit 1\n")
     with pytest.raises(MeasurementError, match="no such vector"):
         run_transient(tmp_path / "run", "t.spice", f"title\n{SOLVER_LINE}\n.end\n", program)
-    assert not (tmp_path / "run" / "t_klu.spice").exists()
+    assert not (tmp_path / "run" / "t_try1.spice").exists()
 
 
 def test_transient_needs_the_solver_line(tmp_path):
