@@ -80,9 +80,9 @@ def run_transient(folder, deck, text, program=None):
     """Run a deck whose solver options stand on the line SOLVER_LINE.
 
     The settings of TRANSIENT_TRIES are tried in order while a run prints the
-    varactor's overflow. Try n > 1 moves the earlier deck and log to
-    NAME_tryN-1.spice and .log. Any other failure, or the overflow on the last
-    try, is raised.
+    varactor's overflow. Before the next try, the deck and log of try n are
+    moved to NAME_tryn.spice and NAME_tryn.log. Any other failure, or the
+    overflow on the last try, is raised.
     """
     if text.count(SOLVER_LINE) != 1:
         raise MeasurementError(f"{deck}: the deck must hold the line {SOLVER_LINE!r} exactly once")

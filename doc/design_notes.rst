@@ -682,12 +682,15 @@ Varactor divergence
    settings: KLU, KLU with noopiter, the sparse solver, and the sparse solver
    with noopiter. A run is taken only when its log holds no error line
    (``astriq.ngspice.run_transient``, with tests), and every try's deck and
-   log stay in the run's folder. In the ``signoff sim`` run of that point
-   with this order, all three tuning reach runs printed the operating
-   point's overflow with KLU and then ran cleanly with KLU and noopiter,
-   with a margin of 2.73 %. None of its four trim runs printed it. Plain KLU
-   stays first because the rows met so far were read with it, and the next
-   note shows how far a figure can move with the path to the operating point.
+   log stay in the run's folder. In the CI run of commit be2afc0, five of
+   the receiver's transients printed the overflow, in six tries. The three
+   tuning reach runs at ss, -20 C and 1.98 V printed it in the operating
+   point and ran cleanly with KLU and noopiter, which gave that point a
+   margin of 2.68 %. The vtune 1.5 V run at ss, 85 C and 1.98 V stopped
+   on its first time step with both KLU settings and ran with the sparse
+   solver, and the LO run of mismatch sample 18 ran on its second try. Plain KLU stays
+   first because the rows met so far were read with it, and the next note
+   shows how far a figure can move with the path to the operating point.
 
 Function figure scatter
    With KLU and noopiter first, ``signoff sim signoff/astriq.toml chain

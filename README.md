@@ -2,7 +2,7 @@
 
 ASTRIQ is an inductorless 2.41 GHz receiver front end for SKY130, delivered as a hard macro with production frequency trim. A 50 ohm RF input is amplified by a shunt-shunt feedback LNA and down-converted to a 40 MHz low IF by a quadrature RC relaxation VCO whose two cells are also single-balanced mixers. The LO is trimmed in production by a 6-bit PMOS current DAC and tuned in operation by MOSCaps. The macro runs from 1.62 to 1.98 V and -20 to 85 C.
 
-The LO is trimmed on capacitance. The trim DAC makes vtrim, which sets three MOSCap trim sub-banks on each pair source, and the tail current is fixed. The core is drawn by `tools/core_layout.py`, and every receiver bench simulates its extracted netlist. On the extracted core the trim reaches 2.41 GHz within 1 % at tt, ss and ff and vtune holds it over supply and temperature at every point that ran, but the conversion gain misses 12 dB at ff, because the drawn core's wiring softens the cell's switching. Every open item, with its reason, is in `signoff/pending`.
+The LO is trimmed on capacitance. The trim DAC makes vtrim, which sets three MOSCap trim sub-banks on each pair source, and the tail current is fixed. The core is drawn by `tools/core_layout.py`, and every receiver bench simulates its extracted netlist. On the extracted core the trim reaches 2.41 GHz within 1 % at tt, ss and ff and vtune holds it over supply and temperature at all 12 points, but the conversion gain misses 12 dB at ff, because the drawn core's wiring softens the cell's switching. Every open item, with its reason, is in `signoff/pending`.
 
 ```
                           vtune (10 kohm)
@@ -28,7 +28,7 @@ The LO is trimmed on capacitance. The trim DAC makes vtrim, which sets three MOS
 
 ## Results
 
-The figures below are from the CI run of commit f60eb70 on a clean clone (`.ci/run`, 2026-12-23), with the extracted core in the receiver and the LNA, bias, DAC and IF buffers from their schematics. Each process corner runs at its own supply and temperature (tt 1.8 V and 27 C, ss 1.62 V and -20 C, ff 1.98 V and 85 C), the trim rows at 1.8 V and 27 C, and the tuning reach at the four supply and temperature extremes of each process. Power and IF purity are rows at tt only. The full table is written by `signoff run` to `build/signoff/astriq/spec/table.md`.
+The figures below are from the CI run of commit be2afc0 on a clean clone (`.ci/run`, 2026-12-23), with the extracted core in the receiver and the LNA, bias, DAC and IF buffers from their schematics. Each process corner runs at its own supply and temperature (tt 1.8 V and 27 C, ss 1.62 V and -20 C, ff 1.98 V and 85 C), the trim rows at 1.8 V and 27 C, and the tuning reach at the four supply and temperature extremes of each process. Power and IF purity are rows at tt only. The full table is written by `signoff run` to `build/signoff/astriq/spec/table.md`.
 
 | Figure | Specification | tt | ss | ff | From |
 |---|---|---|---|---|---|
@@ -41,7 +41,7 @@ The figures below are from the CI run of commit f60eb70 on a clean clone (`.ci/r
 | Supply power (mW) | 18 or less | 15.9 |  |  | extracted core |
 | Trim error at 1.8 V, 27 C (%) | 1 or less | 0.541 | 0.696 | 0.189 | extracted core |
 | Trim range margin (%) | at least 0 | 15 | 2.5 | 16.9 | extracted core |
-| Tuning reach margin, worst point (%) | at least 0 | 2.06 | 1.16 (3 of 4 points, ss at -20 C and 1.98 V gave no value) | 1.68 | extracted core |
+| Tuning reach margin, worst point (%) | at least 0 | 2.06 | 1.16 | 1.68 | extracted core |
 | LNA S11 (dB) | -8 or better | -18.6 | -12.5 | -17.9 | schematic |
 | LNA noise figure (dB) | 7 or less | 5.16 | 4.13 | 6.47 | schematic |
 | LNA loop phase margin (deg) | at least 45 | 80.7 | 73.2 | 97.6 | schematic |
@@ -52,7 +52,7 @@ The figures below are from the CI run of commit f60eb70 on a clean clone (`.ci/r
 | Codes 0 and 63 (GHz) | | 1.752 to 2.772 | 1.607 to 2.470 | 2.003 to 3.224 | extracted core |
 | Start-up run's LO over 15 to 30 ns against its final LO (%) | | -0.11 | -0.76 | -0.06 | extracted core |
 
-The 20 fixed-seed mismatch samples of the quadrature bench are a stretch row. All 20 gave a value in that run, from -20.5 to +26.3 degrees at 3 sigma against 5 degrees, and cell I led cell Q by 78 to 99 degrees in every sample, so none flipped the sequence.
+The 20 fixed-seed mismatch samples of the quadrature bench are a stretch row. All 20 gave a value in that run, from -20.5 to +26.2 degrees at 3 sigma against 5 degrees, and cell I led cell Q by 78 to 99 degrees in every sample, so none flipped the sequence.
 
 ## Tools and commands
 
@@ -82,7 +82,7 @@ The project needs the sign-off command `signoff`, which judges the design agains
 
 ## Simulation cost
 
-The receiver benches run the whole receiver with the extracted core. The start-up benches run 450 to 650 ns, five times the slowest bias time constant that enable disturbs (design notes). That CI run took 65 minutes on 8 cores and ended in SIGNOFF FAIL on the receiver, before the core configuration ran. The receiver's spec check took 3893 s. Its only failure outside the pending list was the tuning reach at ss, -20 C and 1.98 V, where ngspice diverged on the first time step with both solvers (design notes, varactor divergence). The 30-minute CI target is not met.
+The receiver benches run the whole receiver with the extracted core. The start-up benches run 450 to 650 ns, five times the slowest bias time constant that enable disturbs (design notes). The CI run of commit be2afc0 took 50.5 minutes on 8 cores (300 minutes of CPU time) and ended in SIGNOFF OPEN on both configurations. The receiver's spec check took 2905 s and the core's 113 s. Five transients in it printed the varactor's overflow and ran again with other solver settings (design notes, varactor divergence). The 30-minute CI target is not met.
 
 ## Documents
 
