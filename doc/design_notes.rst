@@ -688,9 +688,10 @@ Varactor divergence
    point and ran cleanly with KLU and noopiter, which gave that point a
    margin of 2.68 %. The vtune 1.5 V run at ss, 85 C and 1.98 V stopped
    on its first time step with both KLU settings and ran with the sparse
-   solver, and the LO run of mismatch sample 18 ran on its second try. Plain KLU stays
-   first because the rows met so far were read with it, and the next note
-   shows how far a figure can move with the path to the operating point.
+   solver, and the LO run of mismatch sample 18 ran on its second try.
+   Plain KLU stays first because the rows met so far were read with it, and
+   the next note shows how far a figure can move with the path to the
+   operating point.
 
 Function figure scatter
    With KLU and noopiter first, ``signoff sim signoff/astriq.toml chain
@@ -700,7 +701,8 @@ Function figure scatter
    more, with trim code 37. The chain run with noopiter was then repeated
    with the tone at half, the same and twice its level (-66, -60 and
    -54 dBm) and compared with the run without the tone
-   (*scratch*, tt, code 37, vtune 0.939 V, LO read over 50 to 100 ns):
+   (*scratch*, tt, code 37, vtune 0.939 V, mean of the cycle-by-cycle LO
+   difference over 50 to 100 ns):
 
    .. list-table::
       :header-rows: 1
@@ -731,8 +733,8 @@ Function figure scatter
    points each, against 25339 for the chain run with the default trtol,
    and the first set of runs with the default trtol scattered as much
    (+2.09, +0.75 and +1.20 MHz), so the time grid is not the cause. The row
-   is met in CI with a figure from one draw of this scatter, and the margin
-   is not known. It stays open in the pending list (``function_scatter``).
+   is met in the CI run of commit be2afc0 (0.414 MHz at tt) by one draw of
+   this scatter, and its margin is not known. It stays open in the pending list (``function_scatter``).
    A longer settling before the window, or a window of whole IF periods of
    the measured IF, are the next steps.
 
@@ -741,7 +743,8 @@ Time step
    run sit at the cap, so the cap sets its time. On the tuning reach deck at
    ss, -20 C, 1.98 V and vtune 0.3 V (30 ns, KLU, LO read over 15 to 30 ns;
    *scratch*), 4, 6 and 8 ps gave 2.34547, 2.34427 and 2.34197 GHz in 67,
-   47 and 43 s. A 6 ps cap would have cut the CI time by about a third.
+   47 and 43 s, so a 6 ps cap would have cut the transients' time by about
+   30 %.
    ``signoff sim signoff/astriq.toml chain --corner tt`` with it gave a
    function figure of 0.63 MHz, which is inside the scatter of the previous
    note, so that run tells nothing of the step. The cap stays at 4 ps, the
