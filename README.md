@@ -28,7 +28,7 @@ The LO is trimmed on capacitance. The trim DAC makes vtrim, which sets three MOS
 
 ## Results
 
-The figures below are from the CI run of commit be2afc0 on a clean clone (`.ci/run`, 2026-12-23), with the extracted core in the receiver and the LNA, bias, DAC and IF buffers from their schematics. Each process corner runs at its own supply and temperature (tt 1.8 V and 27 C, ss 1.62 V and -20 C, ff 1.98 V and 85 C), the trim rows at 1.8 V and 27 C, and the tuning reach at the four supply and temperature extremes of each process. Power and IF purity are rows at tt only. The full table is written by `signoff run` to `build/signoff/astriq/spec/table.md`.
+The figures below are from the CI run of commit be2afc0 on a clean clone (`.ci/run`, 2026-12-23), and the CI run of commit 78bffff gave the same values in every row, with the extracted core in the receiver and the LNA, bias, DAC and IF buffers from their schematics. Each process corner runs at its own supply and temperature (tt 1.8 V and 27 C, ss 1.62 V and -20 C, ff 1.98 V and 85 C), the trim rows at 1.8 V and 27 C, and the tuning reach at the four supply and temperature extremes of each process. Power and IF purity are rows at tt only. The full table is written by `signoff run` to `build/signoff/astriq/spec/table.md`.
 
 | Figure | Specification | tt | ss | ff | From |
 |---|---|---|---|---|---|
@@ -82,7 +82,7 @@ The project needs the sign-off command `signoff`, which judges the design agains
 
 ## Simulation cost
 
-The receiver benches run the whole receiver with the extracted core. The start-up benches run 450 to 650 ns, five times the slowest bias time constant that enable disturbs (design notes). The CI run of commit be2afc0 took 50.5 minutes on 8 cores (300 minutes of CPU time) and ended in SIGNOFF OPEN on both configurations. The receiver's spec check took 2905 s and the core's 113 s. Five transients in it printed the varactor's overflow and ran again with other solver settings (design notes, varactor divergence). The 30-minute CI target is not met.
+The receiver benches run the whole receiver with the extracted core. The start-up benches run 450 to 650 ns, five times the slowest bias time constant that enable disturbs (design notes). The CI runs of commits be2afc0 and 78bffff took 50.5 and 44.2 minutes on 8 cores (300 and 265 minutes of CPU time) and ended in SIGNOFF OPEN on both configurations. The receiver's spec check took 2905 and 2533 s, and the core's 113 and 106 s. Five transients in it printed the varactor's overflow and ran again with other solver settings (design notes, varactor divergence). The 30-minute CI target is not met.
 
 ## Documents
 
