@@ -82,7 +82,7 @@ The project needs the sign-off command `signoff`, which judges the design agains
 
 ## Simulation cost
 
-The receiver benches run the whole receiver with the extracted core. The start-up benches run 450 to 650 ns, five times the slowest bias time constant that enable disturbs (design notes). The CI runs of commits be2afc0 and 78bffff took 50.5 and 44.2 minutes on 8 cores (300 and 265 minutes of CPU time) and ended in SIGNOFF OPEN on both configurations. The receiver's spec check took 2905 and 2533 s, and the core's 113 and 106 s. Five transients in it printed the varactor's overflow and ran again with other solver settings (design notes, varactor divergence). The 30-minute CI target is not met.
+The receiver benches run the whole receiver with the extracted core. The start-up benches run 450 to 650 ns, five times the slowest bias time constant that enable disturbs (design notes). The CI runs of commits be2afc0 and 78bffff took 50.5 and 44.2 minutes on 8 cores (300 and 265 minutes of CPU time) and ended in SIGNOFF OPEN on both configurations. The receiver's spec check took 2905 and 2533 s, and the core's 113 and 106 s. In each run the same five transients printed the varactor's overflow and ran again with other solver settings (design notes, varactor divergence). The 30-minute CI target is not met.
 
 ## Documents
 
