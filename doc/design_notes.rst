@@ -735,8 +735,55 @@ Function figure scatter
    (+2.09, +0.75 and +1.20 MHz), so the time grid is not the cause. The row
    is met in the CI run of commit be2afc0 (0.414 MHz at tt) by one draw of
    this scatter, and its margin is not known. It stays open in the pending list (``function_scatter``).
-   A longer settling before the window, or a window of whole IF periods of
-   the measured IF, are the next steps.
+
+   A later window does not help. The chain runs at tt (code 37, vtune
+   0.938 V, merged varactors of the next note) were repeated for 200 ns
+   without the tone, with it at -66, -60 and -54 dBm, and at -60 dBm with
+   noopiter (*scratch*). Read over 10 ns windows, the quiet LO rose from
+   2417.1 MHz at 10 ns to 2427.2 MHz at 60 ns and fell to 2422.8 MHz by
+   150 ns. The four tone runs followed the same course, 0.1 to 4.0 MHz
+   above it from 70 ns on and in no order of the tone's level. Over 150 to
+   200 ns their LO shifts were +2.8, +2.2 and +3.2 MHz at -66, -60 and
+   -54 dBm and +3.1 MHz with noopiter, each larger than over 50 to 100 ns. Over that course rf_tail, the tail drain and the
+   source common mode moved by less than 0.3 mV, the I/Q lead stayed at
+   92.7 to 92.9 degrees and the LO amplitude within 0.1 %; vtrim went from
+   793.4 mV at 10 ns to 789.7 mV at 150 ns, and the bank gates carried
+   1 to 2 mV of wander in their 10 ns means.
+
+   The same decks were then run for 100 ns with diagnostic changes that are
+   not in the design (*scratch*, tt, code 37). The table gives the LO
+   shift over 50 to 100 ns of each tone run from the quiet run of the same
+   variant, at -66, -60 and -54 dBm:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Variant
+        - LO shifts (MHz)
+      * - as drawn (200 ns runs above)
+        - +1.37, +0.15, +0.81; +1.42 at -60 dBm with noopiter
+      * - vtrim held at 789.9 mV by an ideal source
+        - -0.03 at -60 dBm with noopiter
+      * - 1 pF from the trim wells (wtrim) to vss
+        - +1.70, +1.54, +1.74
+      * - 2 pF from wtrim to vss
+        - +1.08, -0.19, +1.44
+      * - 5 pF from wtrim to vss
+        - -0.21, -0.34, -0.16
+      * - 5 pF from vtrim to vss
+        - -0.52, +0.81, -0.09
+      * - wells on vtrim without their 5 kohm, vtrim on 16 kohm and 5 pF
+        - +0.81, +1.33, +0.48; the quiet run with noopiter read +0.31
+
+   With vtrim held, the quiet LO still rose by 11 MHz to 80 ns and fell by
+   3 MHz to 180 ns, so vtrim does not set that course, but the tone run then
+   followed the quiet one within 0.15 MHz in every 10 ns window. So the
+   runs part through vtrim, whose 26 kohm source the trim wells load; the
+   wells also couple 2.4 fF from each source. A capacitor on the wells
+   narrowed the scatter only at 5 pF, in a single set of runs, and the wells
+   straight on a 5 pF vtrim did not, so no change was made. A vtrim of low
+   impedance at all frequencies, a buffer whose offset then enters the trim
+   law, is the next step.
 
 Time step
    The receiver's transients cap the time step at 4 ps, and most steps of a
@@ -749,6 +796,44 @@ Time step
    function figure of 0.63 MHz, which is inside the scatter of the previous
    note, so that run tells nothing of the step. The cap stays at 4 ps, the
    step with which the rows were met.
+
+Simulation time
+   The CI runs of commits be2afc0 and 78bffff took 50.5 and 44.2 minutes, of
+   which the receiver's transients took about 14100 s of one core each
+   (file times of the second run's decks and logs). With ``rusage all`` on a
+   15 ns run of the receiver at tt and code 37 (*scratch*), 28.9 s of
+   analysis held 20.9 s of device evaluation, 2.5 s of factoring and 0.6 s
+   of solving, over 4092 time points and 15849 iterations. With the 60
+   varactors of the extracted core replaced by fixed 20 fF capacitors, the
+   same run took 8.4 s, with 5.4 s of evaluation. So the 60 cap_var_lvt, each
+   a charge expression with log(cosh()) and a bias-dependent gate resistance,
+   took about three times the evaluation time of the rest of the receiver.
+
+   The units of one bank share all three nets, and ngspice applies an
+   instance's m to every element inside the kit's subcircuit. In an AC run
+   of the kit's model, one unit with m=4 drew the same current as four units
+   to six digits at gate biases of 0, 0.6 and 1.2 V
+   (``tests/test_merge_varactors.py``). ``tools/merge_varactors.py`` writes
+   Magic's netlist of the core with each bank's units as one instance with
+   m, 16 instances in place of 60, and copies every other line, all of
+   Magic's wiring capacitance with it. The receiver's configuration names
+   that netlist as the core's extracted netlist; the sign-off command checks
+   that it matches the schematic. The core configuration still simulates
+   Magic's netlist as written.
+
+   On the 60 ns trim run at tt and code 37 (*scratch*), Magic's netlist took
+   95 s and read the LO at 2397.44 MHz, the merged one 56 s and
+   2397.07 MHz (-0.016 %). The difference is the time step's: the same bank
+   merged with the kit's own vm multiplier and the two fixed 0.15 fF
+   terminal capacitors added back, the same equations, read 2396.58 MHz.
+   Merging the transistors' fingers as well saved a further 7 %, but the
+   kit's threshold and mismatch terms use the total width, so a merged
+   transistor is not the device that Magic extracts, and they stay apart.
+
+   In a mismatch sample the units of a bank now share one draw at the
+   unit's sigma, which is twice the sigma of a bank of four independent
+   units (1.7 times for the tuning bank's three). The quadrature bench thus
+   overstates the banks' part of the phase error.
 
 Enable settling on the extracted core
 -------------------------------------

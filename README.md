@@ -2,7 +2,7 @@
 
 ASTRIQ is an inductorless 2.41 GHz receiver front end for SKY130, delivered as a hard macro with production frequency trim. A 50 ohm RF input is amplified by a shunt-shunt feedback LNA and down-converted to a 40 MHz low IF by a quadrature RC relaxation VCO whose two cells are also single-balanced mixers. The LO is trimmed in production by a 6-bit PMOS current DAC and tuned in operation by MOSCaps. The macro runs from 1.62 to 1.98 V and -20 to 85 C.
 
-The LO is trimmed on capacitance. The trim DAC makes vtrim, which sets three MOSCap trim sub-banks on each pair source, and the tail current is fixed. The core is drawn by `tools/core_layout.py`, and every receiver bench simulates its extracted netlist. On the extracted core the trim reaches 2.41 GHz within 1 % at tt, ss and ff and vtune holds it over supply and temperature at all 12 points, but the conversion gain misses 12 dB at ff, because the drawn core's wiring softens the cell's switching. Every open item, with its reason, is in `signoff/pending`.
+The LO is trimmed on capacitance. The trim DAC makes vtrim, which sets three MOSCap trim sub-banks on each pair source, and the tail current is fixed. The core is drawn by `tools/core_layout.py`, and every receiver bench simulates its extracted netlist, with each MOSCap bank's parallel varactor units as one instance of the kit's device with m (design notes, simulation time). On the extracted core the trim reaches 2.41 GHz within 1 % at tt, ss and ff and vtune holds it over supply and temperature at all 12 points, but the conversion gain misses 12 dB at ff, because the drawn core's wiring softens the cell's switching. Every open item, with its reason, is in `signoff/pending`.
 
 ```
                           vtune (10 kohm)
@@ -64,6 +64,7 @@ The project needs the sign-off command `signoff`, which judges the design agains
 | `make test` | installs the Python packages, runs the unit tests, then `signoff run` on each configuration in `signoff/` |
 | `make tables` | rebuilds the gm/ID tables and the core-alone LO table in `tables/` from ngspice sweeps |
 | `make layout` | draws the core's GDS under `build/gds/` |
+| `make extracted` | extracts the core with `signoff extract` and writes the netlist that the receiver's benches simulate, with each bank's parallel varactors as one instance (`tools/merge_varactors.py`) |
 | `make level` | records gain and LO pull against input level at tt |
 
 `.ci/run` calls `make test`.
