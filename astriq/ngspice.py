@@ -62,10 +62,11 @@ def run_deck(folder, deck, text=None, program=None):
 # TRANSIENT SOLVER
 # The kit's cap_var_lvt overflows log(cosh()) on a Newton iterate far from the solution,
 # either in the plain operating-point solve (ngspice then recovers by gmin stepping) or
-# on the first time step (the run stops). Which deck does so changes with any small
-# change of the matrix, so a run that prints the overflow is repeated with the next
-# setting, and a run counts only when its log holds no error line (design notes,
-# varactor divergence). KLU is about 2.6 times faster than the sparse solver.
+# on the first time step, where the run can also stop on a time step cut to 5e-24 s with
+# no overflow printed. Which deck does so changes with any small change of the matrix, so
+# such a run is repeated with the next setting, and a run counts only when its log holds
+# no error line (design notes, varactor divergence). KLU is about 2.6 times faster than
+# the sparse solver.
 TRANSIENT_TRIES = (
     ".option klu method=gear itl4=200",
     ".option klu method=gear itl4=200 noopiter",    # operating point from gmin stepping
@@ -74,15 +75,21 @@ TRANSIENT_TRIES = (
 )
 SOLVER_LINE = "* TRANSIENT SOLVER"
 OVERFLOW = "out of range for cosh"
+FIRST_STEP = re.compile(r"timestep too small; time = ([-+.0-9eE]+)", re.IGNORECASE)
+FIRST_STEP_END = 1e-15     # s, far below the first step of any receiver run
+
+
+def _first_step_failed(message):
+    return any(float(time) < FIRST_STEP_END for time in FIRST_STEP.findall(message))
 
 
 def run_transient(folder, deck, text, program=None):
     """Run a deck whose solver options stand on the line SOLVER_LINE.
 
     The settings of TRANSIENT_TRIES are tried in order while a run prints the
-    varactor's overflow. Before the next try, the deck and log of try n are
-    moved to NAME_tryn.spice and NAME_tryn.log. Any other failure, or the
-    overflow on the last try, is raised.
+    varactor's overflow or stops on its first time step. Before the next try,
+    the deck and log of try n are moved to NAME_tryn.spice and NAME_tryn.log.
+    Any other failure, or either of those on the last try, is raised.
     """
     if text.count(SOLVER_LINE) != 1:
         raise MeasurementError(f"{deck}: the deck must hold the line {SOLVER_LINE!r} exactly once")
@@ -92,8 +99,9 @@ def run_transient(folder, deck, text, program=None):
         try:
             return run_deck(folder, deck, text.replace(SOLVER_LINE, options), program)
         except MeasurementError as error:
-            if OVERFLOW not in str(error) or number == len(TRANSIENT_TRIES):
+            if not (OVERFLOW in str(error) or _first_step_failed(str(error))) or number == len(TRANSIENT_TRIES):
                 raise
         for suffix in (".spice", ".log"):
             (folder / f"{stem}{suffix}").replace(folder / f"{stem}_try{number}{suffix}")
-        print(f"{folder / deck}: try {number} ({options}) overflowed a varactor, trying again", file=sys.stderr)
+        print(f"{folder / deck}: try {number} ({options}) failed at the operating point or first step, trying again",
+              file=sys.stderr)

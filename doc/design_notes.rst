@@ -693,6 +693,14 @@ Varactor divergence
    the next note shows how far a figure can move with the path to the
    operating point.
 
+   In the CI run of commit e2021f3, with the merged varactors of the note on
+   simulation time, the code 0 runs of the trim bench at tt and ff stopped
+   on their first time step ("Timestep too small" at 2.4e-21 s, at a node
+   of the ladder mirror and at a varactor's inner node) with no overflow
+   printed, so the bench gave no value at those corners. A run that stops
+   before 1 fs is now tried again as well. The tt run then ran on its
+   second try (``signoff sim signoff/astriq.toml trim --corner tt``).
+
 Function figure scatter
    With KLU and noopiter first, ``signoff sim signoff/astriq.toml chain
    --corner tt`` gave a function figure of 0.76 MHz against the 0.5 MHz limit,

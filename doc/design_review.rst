@@ -196,8 +196,9 @@ and the revised plan was read once more before the redesign.
        pull from -70 to -30 dBm.
      - chain bench (function, lo_shift_mhz) at every corner, and the level
        sweep in the design notes. At -60 dBm the figure scatters by about
-       1 MHz with the tone's level and the path to the operating point, which
-       stays open (design notes, function figure scatter).
+       1 MHz with the tone's level and the path to the operating point, and
+       diagnostic runs show the runs parting through vtrim. This stays open
+       (design notes, function figure scatter).
    * - O
      - At a fixed code the drift over supply and temperature spans 10.7 %,
        while vtune covers 5.5 %.

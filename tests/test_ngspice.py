@@ -105,6 +105,33 @@ def test_transient_overflow_on_every_try_fails(tmp_path):
     assert (tmp_path / "run" / "t_try3.log").is_file()
 
 
+# stands in for ngspice: stops on the given time step unless the deck holds noopiter
+FAKE_STEP = """#!/bin/sh
+if ! grep -q "noopiter" "$2"; then
+    echo 'doAnalyses: TRAN:  Timestep too small; time = {time}, timestep = 5e-24: trouble with node "xdut.xcore.x212.p2"'
+    echo "tran simulation(s) aborted"
+    exit 1
+fi
+echo "ran with: $(grep '^.option' "$2")"
+"""
+
+
+def test_transient_tries_the_next_setting_after_a_first_step_failure(tmp_path):
+    from astriq.ngspice import SOLVER_LINE, TRANSIENT_TRIES, run_transient
+    program = fake_ngspice(tmp_path, FAKE_STEP.replace("{time}", "2.38419e-21"))
+    log = run_transient(tmp_path / "run", "t.spice", f"title\n{SOLVER_LINE}\n.end\n", program)
+    assert log.strip() == f"ran with: {TRANSIENT_TRIES[1]}"
+    assert "Timestep too small" in (tmp_path / "run" / "t_try1.log").read_text()
+
+
+def test_transient_later_step_failure_is_raised(tmp_path):
+    from astriq.ngspice import SOLVER_LINE, run_transient
+    program = fake_ngspice(tmp_path, FAKE_STEP.replace("{time}", "3.12e-08"))
+    with pytest.raises(MeasurementError, match="time = 3.12e-08"):
+        run_transient(tmp_path / "run", "t.spice", f"title\n{SOLVER_LINE}\n.end\n", program)
+    assert not (tmp_path / "run" / "t_try1.spice").exists()
+
+
 def test_transient_other_failure_is_raised(tmp_path):
     from astriq.ngspice import SOLVER_LINE, run_transient
     program = fake_ngspice(tmp_path, "#!/bin/sh\necho 'Error: no such vector'\nexit 1\n")

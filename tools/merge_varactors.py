@@ -1,19 +1,4 @@
 #!/usr/bin/env python3
-"""Write the core's extracted netlist with each bank's parallel varactors as one instance.
-
-Magic extracts every drawn cap_var_lvt as its own instance, 60 in the core. The kit
-model of each is a charge expression and a bias-dependent gate resistance, and their
-evaluation took about three quarters of the receiver's transient time (design notes,
-simulation time). Units that share all three nets become one instance with m equal to
-their count, which ngspice applies to every element inside the kit's subcircuit, so the
-bank's charge and current are those of its units. The units of a bank then share one
-mismatch draw, which is the unit's and so larger than that of independent units. Every
-other line, the transistors and all of Magic's wiring capacitance, is copied unchanged.
-
-This file is the generator of build/extracted/qvco_core.merged.spice, which the sign-off
-configuration names as the core's extracted netlist (make extracted).
-"""
-
 import argparse
 import os
 import re
@@ -23,6 +8,11 @@ from pathlib import Path
 DEVICE = "sky130_fd_pr__cap_var_lvt"
 MODEL = Path("sky130A/libs.ref/sky130_fd_pr/spice") / f"{DEVICE}.model.spice"
 HEADER = "* {cell}, extracted by Magic, with parallel {device} units merged by tools/merge_varactors.py"
+
+# Each kit varactor is a charge expression and a bias-dependent gate resistance, and the 60
+# in Magic's netlist of the core took most of the receiver's transient time. Units that share
+# all three nets become one instance with m, which ngspice applies to every element inside
+# the kit's subcircuit. The units of a bank then share one mismatch draw.
 
 
 class MergeError(Exception):
@@ -96,7 +86,7 @@ def _merged_lines(groups):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description="Merge the parallel varactors of an extracted cell.")
     parser.add_argument("netlist", type=Path, help="Magic's netlist, from signoff extract")
     parser.add_argument("output", type=Path)
     parser.add_argument("--cell", default="qvco_core")
