@@ -28,31 +28,31 @@ The LO is trimmed on capacitance. The trim DAC makes vtrim, which sets three MOS
 
 ## Results
 
-The figures below are from the CI run of commit be2afc0 on a clean clone (`.ci/run`, 2026-12-23), and the CI run of commit 78bffff gave the same values in every row, with the extracted core in the receiver and the LNA, bias, DAC and IF buffers from their schematics. Each process corner runs at its own supply and temperature (tt 1.8 V and 27 C, ss 1.62 V and -20 C, ff 1.98 V and 85 C), the trim rows at 1.8 V and 27 C, and the tuning reach at the four supply and temperature extremes of each process. Power and IF purity are rows at tt only. The full table is written by `signoff run` to `build/signoff/astriq/spec/table.md`.
+The figures below are from the CI run of commit c5fc8ab on a clean clone (`.ci/run`, 2026-12-24), with the extracted core in the receiver and the LNA, bias, DAC and IF buffers from their schematics. Each process corner runs at its own supply and temperature (tt 1.8 V and 27 C, ss 1.62 V and -20 C, ff 1.98 V and 85 C), the trim rows at 1.8 V and 27 C, and the tuning reach at the four supply and temperature extremes of each process. Power and IF purity are rows at tt only. The full table is written by `signoff run` to `build/signoff/astriq/spec/table.md`.
 
 | Figure | Specification | tt | ss | ff | From |
 |---|---|---|---|---|---|
-| Conversion gain (dB) | at least 12 | 12.1 | 13 | 8.93 | extracted core |
-| I/Q phase error (deg) | 4 or less | 3.11 | 2.14 | 2.31 | extracted core |
-| IF purity (dB) | at least 25 | 31.2 |  |  | extracted core |
-| IF frequency error (MHz) | 0.5 or less | 0.414 | 0.224 | 0.273 | extracted core |
-| Start-up (ns) | 20 or less | 2.74 | 2.67 | 2.74 | extracted core |
-| Sequence error (deg) | 45 or less | 2.54 | 2.86 | 2.29 | extracted core |
+| Conversion gain (dB) | at least 12 | 12.2 | 13 | 8.73 | extracted core |
+| I/Q phase error (deg) | 4 or less | 2.61 | 2.13 | 2.62 | extracted core |
+| IF purity (dB) | at least 25 | 37.3 |  |  | extracted core |
+| IF frequency error (MHz) | 0.5 or less | 0.256 | 0.183 | 0.308 | extracted core |
+| Start-up (ns) | 20 or less | 2.63 | 2.67 | 2.14 | extracted core |
+| Sequence error (deg) | 45 or less | 2.62 | 2.85 | 2.28 | extracted core |
 | Supply power (mW) | 18 or less | 15.9 |  |  | extracted core |
-| Trim error at 1.8 V, 27 C (%) | 1 or less | 0.541 | 0.696 | 0.189 | extracted core |
+| Trim error at 1.8 V, 27 C (%) | 1 or less | 0.552 | 0.698 | 0.196 | extracted core |
 | Trim range margin (%) | at least 0 | 15 | 2.5 | 16.9 | extracted core |
-| Tuning reach margin, worst point (%) | at least 0 | 2.06 | 1.16 | 1.68 | extracted core |
+| Tuning reach margin, worst point (%) | at least 0 | 2.08 | 1.16 | 1.65 | extracted core |
 | LNA S11 (dB) | -8 or better | -18.6 | -12.5 | -17.9 | schematic |
 | LNA noise figure (dB) | 7 or less | 5.16 | 4.13 | 6.47 | schematic |
 | LNA loop phase margin (deg) | at least 45 | 80.7 | 73.2 | 97.6 | schematic |
 | LNA settling (ns) | 20 or less | 1.17 | 3.23 | 10.5 | schematic |
-| LNA gain in the chain (dB) | | 16.1 | 17.1 | 13.8 | schematic LNA, extracted core load |
-| Core gain (dB) | | -3.41 | -3.32 | -4.4 | extracted core |
-| IF buffer gain (dB) | | -0.465 | -0.649 | -0.379 | schematic |
+| LNA gain in the chain (dB) | | 16.1 | 17.1 | 13.7 | schematic LNA, extracted core load |
+| Core gain (dB) | | -3.39 | -3.32 | -4.5 | extracted core |
+| IF buffer gain (dB) | | -0.486 | -0.644 | -0.363 | schematic |
 | Codes 0 and 63 (GHz) | | 1.752 to 2.772 | 1.607 to 2.470 | 2.003 to 3.224 | extracted core |
-| Start-up run's LO over 15 to 30 ns against its final LO (%) | | -0.11 | -0.76 | -0.06 | extracted core |
+| Start-up run's LO over 15 to 30 ns against its final LO (%) | | -0.14 | -0.76 | -0.03 | extracted core |
 
-The 20 fixed-seed mismatch samples of the quadrature bench are a stretch row. All 20 gave a value in that run, from -20.5 to +26.2 degrees at 3 sigma against 5 degrees, and cell I led cell Q by 78 to 99 degrees in every sample, so none flipped the sequence.
+The 20 fixed-seed mismatch samples of the quadrature bench are a stretch row. All 20 gave a value in that run, from -8.9 to +18.2 degrees, which is -17.1 to +21.9 degrees at 3 sigma against 5 degrees. Cell I led cell Q by 85 to 101 degrees in every sample, so none flipped the sequence. The varactor units of a bank share one mismatch draw in the simulated netlist, which overstates the banks' part of that figure.
 
 ## Tools and commands
 
@@ -83,7 +83,7 @@ The project needs the sign-off command `signoff`, which judges the design agains
 
 ## Simulation cost
 
-The receiver benches run the whole receiver with the extracted core. The start-up benches run 450 to 650 ns, five times the slowest bias time constant that enable disturbs (design notes). The CI runs of commits be2afc0 and 78bffff took 50.5 and 44.2 minutes on 8 cores (300 and 265 minutes of CPU time) and ended in SIGNOFF OPEN on both configurations. The receiver's spec check took 2905 and 2533 s, and the core's 113 and 106 s. In each run the same five transients printed the varactor's overflow and ran again with other solver settings (design notes, varactor divergence). The 30-minute CI target is not met.
+The receiver benches run the whole receiver with the extracted core. The start-up benches run 450 to 650 ns, five times the slowest bias time constant that enable disturbs (design notes). The kit's varactor model took most of each transient's time, so the receiver's configuration simulates Magic's netlist of the core with each bank's parallel varactor units as one instance with m, which halved the time (design notes, simulation time). The CI run of commit c5fc8ab took 25.5 minutes on 8 cores (140 minutes of CPU time) and ended in SIGNOFF OPEN on both configurations. Its receiver spec check took 1400 s and the core's 106 s, where the CI runs of commits be2afc0 and 78bffff had taken 50.5 and 44.2 minutes. In that run 9 transients failed at the operating point or on the first time step and ran again with other solver settings, 2 of them twice (design notes, varactor divergence).
 
 ## Documents
 
