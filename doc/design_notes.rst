@@ -845,10 +845,11 @@ Simulation time
 
    The CI run of commit c5fc8ab took 25.5 minutes against 44.2 minutes for
    commit 78bffff, with about 7400 s of receiver transients against 14100 s
-   (file times of its decks and logs). Its figures moved little: conversion gain 12.17, 13.02 and 8.73 dB against
-   12.14, 13.04 and 8.93 dB, I/Q phase error 2.61, 2.13 and 2.62 degrees
-   against 3.11, 2.14 and 2.31, and function 0.256, 0.183 and 0.308 MHz
-   against 0.414, 0.224 and 0.273 MHz at tt, ss and ff.
+   (file times of its decks and logs). Its figures moved little: conversion
+   gain 12.17, 13.02 and 8.73 dB against 12.14, 13.04 and 8.93 dB, I/Q phase
+   error 2.61, 2.13 and 2.62 degrees against 3.11, 2.14 and 2.31, and
+   function 0.256, 0.183 and 0.308 MHz against 0.414, 0.224 and 0.273 MHz at
+   tt, ss and ff.
 
 Enable settling on the extracted core
 -------------------------------------
