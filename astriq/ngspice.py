@@ -79,8 +79,9 @@ FIRST_STEP = re.compile(r"timestep too small; time = ([-+.0-9eE]+)", re.IGNORECA
 FIRST_STEP_END = 1e-15     # s, far below the first step of any receiver run
 
 
-def _first_step_failed(message):
-    return any(float(time) < FIRST_STEP_END for time in FIRST_STEP.findall(message))
+def _may_try_again(log):
+    """The varactor's overflow, or a stop on the first time step, anywhere in the log."""
+    return OVERFLOW in log or any(float(time) < FIRST_STEP_END for time in FIRST_STEP.findall(log))
 
 
 def run_transient(folder, deck, text, program=None):
@@ -98,8 +99,10 @@ def run_transient(folder, deck, text, program=None):
     for number, options in enumerate(TRANSIENT_TRIES, start=1):
         try:
             return run_deck(folder, deck, text.replace(SOLVER_LINE, options), program)
-        except MeasurementError as error:
-            if not (OVERFLOW in str(error) or _first_step_failed(str(error))) or number == len(TRANSIENT_TRIES):
+        except MeasurementError:
+            # The error names five problem lines at most, so the whole log decides.
+            log = folder / f"{stem}.log"
+            if number == len(TRANSIENT_TRIES) or not (log.is_file() and _may_try_again(log.read_text())):
                 raise
         for suffix in (".spice", ".log"):
             (folder / f"{stem}{suffix}").replace(folder / f"{stem}_try{number}{suffix}")

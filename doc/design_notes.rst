@@ -698,8 +698,11 @@ Varactor divergence
    on their first time step ("Timestep too small" at 2.4e-21 s, at a node
    of the ladder mirror and at a varactor's inner node) with no overflow
    printed, so the bench gave no value at those corners. A run that stops
-   before 1 fs is now tried again as well. The tt run then ran on its
-   second try (``signoff sim signoff/astriq.toml trim --corner tt``).
+   before 1 fs is now tried again as well, judged from the whole log
+   because the error message names five problem lines at most. The code 0
+   run at tt ran on its second try in ``signoff sim signoff/astriq.toml
+   trim --corner tt`` and in the CI run of commit c5fc8ab, and the one at ff
+   on its third.
 
 Function figure scatter
    With KLU and noopiter first, ``signoff sim signoff/astriq.toml chain
@@ -742,7 +745,8 @@ Function figure scatter
    and the first set of runs with the default trtol scattered as much
    (+2.09, +0.75 and +1.20 MHz), so the time grid is not the cause. The row
    is met in the CI run of commit be2afc0 (0.414 MHz at tt) by one draw of
-   this scatter, and its margin is not known. It stays open in the pending list (``function_scatter``).
+   this scatter, and its margin is not known. It stays open in the pending
+   list (``function_scatter``).
 
    A later window does not help. The chain runs at tt (code 37, vtune
    0.938 V, merged varactors of the next note) were repeated for 200 ns
@@ -752,8 +756,9 @@ Function figure scatter
    150 ns. The four tone runs followed the same course, 0.1 to 4.0 MHz
    above it from 70 ns on and in no order of the tone's level. Over 150 to
    200 ns their LO shifts were +2.8, +2.2 and +3.2 MHz at -66, -60 and
-   -54 dBm and +3.1 MHz with noopiter, each larger than over 50 to 100 ns. Over that course rf_tail, the tail drain and the
-   source common mode moved by less than 0.3 mV, the I/Q lead stayed at
+   -54 dBm and +3.1 MHz with noopiter, each larger than over 50 to 100 ns.
+   Over that course rf_tail, the tail drain and the source common mode
+   moved by less than 0.3 mV, the I/Q lead stayed at
    92.7 to 92.9 degrees and the LO amplitude within 0.1 %; vtrim went from
    793.4 mV at 10 ns to 789.7 mV at 150 ns, and the bank gates carried
    1 to 2 mV of wander in their 10 ns means.
@@ -834,9 +839,10 @@ Simulation time
    2397.07 MHz (-0.016 %). The difference is the time step's: the same bank
    merged with the kit's own vm multiplier and the two fixed 0.15 fF
    terminal capacitors added back, the same equations, read 2396.58 MHz.
-   Merging the transistors' fingers as well saved a further 7 %, but the
-   kit's threshold and mismatch terms use the total width, so a merged
-   transistor is not the device that Magic extracts, and they stay apart.
+   Merging the transistors' fingers instead saved 7 % (88 against 95 s on
+   that run), but the kit scales its corner threshold shift with the width
+   of an instance, so a merged transistor is not the device that Magic
+   extracts, and the fingers stay apart.
 
    In a mismatch sample the units of a bank now share one draw at the
    unit's sigma, which is twice the sigma of a bank of four independent

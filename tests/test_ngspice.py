@@ -124,6 +124,15 @@ def test_transient_tries_the_next_setting_after_a_first_step_failure(tmp_path):
     assert "Timestep too small" in (tmp_path / "run" / "t_try1.log").read_text()
 
 
+def test_transient_first_step_failure_after_many_error_lines(tmp_path):
+    from astriq.ngspice import SOLVER_LINE, TRANSIENT_TRIES, run_transient
+    errors = "".join(f"    echo 'Error: model warning {number}'\n" for number in range(6))
+    program = fake_ngspice(tmp_path, FAKE_STEP.replace("{time}", "2.38419e-21").replace("then\n", "then\n" + errors, 1))
+    log = run_transient(tmp_path / "run", "t.spice", f"title\n{SOLVER_LINE}\n.end\n", program)
+    assert log.strip() == f"ran with: {TRANSIENT_TRIES[1]}"
+    assert "model warning 5" in (tmp_path / "run" / "t_try1.log").read_text()
+
+
 def test_transient_later_step_failure_is_raised(tmp_path):
     from astriq.ngspice import SOLVER_LINE, run_transient
     program = fake_ngspice(tmp_path, FAKE_STEP.replace("{time}", "3.12e-08"))

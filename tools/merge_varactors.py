@@ -33,7 +33,10 @@ def kit_model(pdk_root):
 
 def merge(text, cell):
     """Return the netlist with the varactors of `cell` merged, and the counts before and after."""
-    _no_continuation(text, cell)
+    # Magic writes no continuation lines, and a varactor's parameters could hide on one.
+    continued = re.search(r"(?m)^\+.*$", text)
+    if continued:
+        raise MergeError(f"a continuation line: {continued.group(0)}")
     out, groups = [], {}
     inside, seen_cell, before = False, False, 0
     for line in text.splitlines():
@@ -65,19 +68,6 @@ def merge(text, cell):
     if before == 0:
         raise MergeError(f"no {DEVICE} in {cell}")
     return "\n".join(out) + "\n", before, len(groups)
-
-
-def _no_continuation(text, cell):
-    """Magic writes no continuation lines, and a varactor's parameters could hide on one."""
-    inside = False
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1] == cell
-        elif words and words[0].lower() == ".ends":
-            inside = False
-        elif inside and line.startswith("+"):
-            raise MergeError(f"a continuation line in {cell}: {line}")
 
 
 def _merged_lines(groups):
