@@ -28,7 +28,7 @@ The LO is trimmed on capacitance. The trim DAC makes vtrim, which sets three MOS
 
 ## Results
 
-The figures below are from the CI run of commit c5fc8ab on a clean clone (`.ci/run`, 2026-12-24), with the extracted core in the receiver and the LNA, bias, DAC and IF buffers from their schematics. Each process corner runs at its own supply and temperature (tt 1.8 V and 27 C, ss 1.62 V and -20 C, ff 1.98 V and 85 C), the trim rows at 1.8 V and 27 C, and the tuning reach at the four supply and temperature extremes of each process. Power and IF purity are rows at tt only. The full table is written by `signoff run` to `build/signoff/astriq/spec/table.md`.
+The figures below are from the CI run of commit c5fc8ab on a clean clone (`.ci/run`, 2026-12-24), and the CI run of commit 185424e gave the same values in every row, with the extracted core in the receiver and the LNA, bias, DAC and IF buffers from their schematics. Each process corner runs at its own supply and temperature (tt 1.8 V and 27 C, ss 1.62 V and -20 C, ff 1.98 V and 85 C), the trim rows at 1.8 V and 27 C, and the tuning reach at the four supply and temperature extremes of each process. Power and IF purity are rows at tt only. The full table is written by `signoff run` to `build/signoff/astriq/spec/table.md`.
 
 | Figure | Specification | tt | ss | ff | From |
 |---|---|---|---|---|---|
@@ -83,7 +83,7 @@ The project needs the sign-off command `signoff`, which judges the design agains
 
 ## Simulation cost
 
-The receiver benches run the whole receiver with the extracted core. The start-up benches run 450 to 650 ns, five times the slowest bias time constant that enable disturbs (design notes). The kit's varactor model took most of each transient's time, so the receiver's configuration simulates Magic's netlist of the core with each bank's parallel varactor units as one instance with m, which halved the time (design notes, simulation time). The CI run of commit c5fc8ab took 25.5 minutes on 8 cores (140 minutes of CPU time) and ended in SIGNOFF OPEN on both configurations. Its receiver spec check took 1400 s and the core's 106 s, where the CI runs of commits be2afc0 and 78bffff had taken 50.5 and 44.2 minutes. In that run 9 transients failed at the operating point or on the first time step and ran again with other solver settings, 2 of them twice (design notes, varactor divergence).
+The receiver benches run the whole receiver with the extracted core. The start-up benches run 450 to 650 ns, five times the slowest bias time constant that enable disturbs (design notes). The kit's varactor model took most of each transient's time, so the receiver's configuration simulates Magic's netlist of the core with each bank's parallel varactor units as one instance with m, which halved the time (design notes, simulation time). The CI run of commit c5fc8ab took 25.5 minutes on 8 cores (140 minutes of CPU time) and ended in SIGNOFF OPEN on both configurations. Its receiver spec check took 1400 s and the core's 106 s, where the CI runs of commits be2afc0 and 78bffff had taken 50.5 and 44.2 minutes. In that run 9 transients failed at the operating point or on the first time step and ran again with other solver settings, 2 of them twice (design notes, varactor divergence). The CI run of commit 185424e gave the same value in every row, in 26.6 minutes (receiver spec check 1463 s, core 111 s).
 
 ## Documents
 
