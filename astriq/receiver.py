@@ -1,9 +1,5 @@
-import fcntl
-import hashlib
 import os
-import pickle
 import re
-import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -12,7 +8,7 @@ import numpy as np
 from astriq import MeasurementError
 from astriq.iftone import Tone, conversion_gain_db, fit_tone
 from astriq.ngspice import SOLVER_LINE, run_transient
-from astriq.trim import read_cells
+from astriq.trim import read_cells, trim
 from astriq.waveform import check_trace, read_wrdata, window
 from astriq.waveform import lo_reading as cell_reading
 
@@ -33,6 +29,7 @@ TRIM_CURVATURE = 5.0e-5
 
 EN_EDGE = 1e-9
 EDGE = 100e-12
+
 RF_SOURCE_OHM = 50.0
 RF_LEVEL_DBM = -60.0                # available, chain and quadrature benches
 PAD_FARAD = 200e-15
@@ -40,6 +37,19 @@ VTUNE_SOURCE_OHM = 10e3
 PIN_SOURCE_OHM = 1e3
 IF_LOAD_FARAD = 1e-12
 IREF = 50e-6
+
+# RUN LENGTHS AND READING WINDOWS
+# Every bias node settles within 20 ns of the enable edge and the LO is within 0.2 % of
+# its final value from 15 ns on, so the runs stay short.
+SHORT_STOP = 30e-9                      # trim, tune, reach and start-up sequence runs
+SHORT_START = 15e-9
+SETTLED_STOP = 60e-9                    # trim bench, reading at the chosen code
+SETTLED_START = 40e-9
+SETTLE_STOP = 100e-9                    # start-up bench, settling run at every corner
+FINAL_START = SETTLE_STOP - 20e-9       # its final amplitude, frequency and LO
+LONG_STOP = 70e-9                       # chain, quiet and tone runs
+FIGURE_START = LONG_STOP - 2 / IF_HZ    # two IF periods
+QUADRATURE_STOP = 60e-9
 
 # Seeded start-up current at each cell's output. Its rms is the output noise current
 # of the core held balanced from .noise (design notes, start-up), taken over the
@@ -92,7 +102,7 @@ class Run:
     """Conditions and stimulus of one transient of the whole receiver."""
 
     name: str
-    stop: float = 30e-9
+    stop: float = SHORT_STOP
     code: int = 32
     vtune: float = VTUNE_MID
     nominal: bool = False               # 1.8 V and 27 C whatever the corner
@@ -168,7 +178,7 @@ def simulate(point, run):
     """Run one transient in its own folder and return its record."""
     folder = point.folder / run.name
     run_transient(folder, f"{run.name}.spice", deck(point, run))
-    return read_wrdata(folder / f"{run.name}.txt")
+    return read_wrdata(folder / f"{run.name}.txt", until=run.stop)
 
 
 def lo_pair(record):
@@ -219,72 +229,19 @@ def tone_amplitude(t, v, frequency, start=None, stop=None, others=()):
 
 # PROCEDURES SHARED BY THE BENCHES
 
-SHORT_STOP = 30e-9
-SHORT_START = 15e-9
-# The trim reads later, when the tail bias has recovered from enable: over 15 to 30 ns
-# the LO at ss read 0.35 % below its value at 80 ns (design notes, enable settling).
-TRIM_STOP = 60e-9
-TRIM_START = 40e-9
-
-
-TRIM_CACHE = ROOT / "build" / "trim_cache"
-
-
-def _trim_key(point):
-    """Hash of all that a trim at 1.8 V and 27 C depends on.
-
-    Comments, and the header's .temp and vdd lines, are left out, because the trim
-    runs set 1.8 V and 27 C themselves, so the four reach points of one corner
-    and the other benches at that corner share one trim. The models, seed and
-    mismatch switches stay in, and so do the netlist, the top level and the
-    source of the procedure. The kit's model files are named in the header but
-    their contents are not hashed, so build/trim_cache must be cleared after a
-    kit update.
-    """
-    digest = hashlib.sha256()
-    header = [line for line in point.header.read_text().splitlines()
-              if not re.match(r"(?i)\s*(\*|\.temp\b|\.param\s+vdd\s*=)", line)]
-    digest.update("\n".join(header).encode())
-    # The sign-off command heads each bench's netlist with a comment that names the bench.
-    digest.update("\n".join(line for line in point.netlist.read_text().splitlines()
-                            if not line.lstrip().startswith("*")).encode())
-    digest.update(TOP_LEVEL.read_bytes())
-    for module in ("receiver.py", "trim.py", "waveform.py", "ngspice.py"):
-        digest.update((ROOT / "astriq" / module).read_bytes())
-    return digest.hexdigest()
-
-
 def trim_receiver(point, readings=None):
     """Trim at 1.8 V and 27 C of the point's own process, vtune at mid range.
 
     Each reading is also kept in `readings` by code, so a caller can report
-    what was measured when the procedure itself fails. A trim that succeeded is
-    kept in build/trim_cache under the hash of its inputs, and a bench at the
-    same process, netlist and seed takes it from there; a process that finds the
-    lock held waits for the trim in progress. A failed trim is not kept.
+    what was measured when the procedure itself fails.
     """
-    from astriq.trim import trim
-
     kept = {} if readings is None else readings
 
     def measure(code):
-        kept[code] = lo_reading(point, Run(f"trim_code{code}", TRIM_STOP, code, nominal=True), TRIM_START)
+        kept[code] = lo_reading(point, Run(f"trim_code{code}", SHORT_STOP, code, nominal=True), SHORT_START)
         return kept[code]
 
-    TRIM_CACHE.mkdir(parents=True, exist_ok=True)
-    key = _trim_key(point)
-    stored = TRIM_CACHE / f"{key}.pickle"
-    with open(TRIM_CACHE / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if stored.is_file():
-            result = pickle.loads(stored.read_bytes())
-            print(f"trim taken from {stored}, made at {result[1]}", file=sys.stderr)
-            return result[0]
-        result = trim(measure, TARGET_HZ, TRIM_SLOPE, TRIM_CURVATURE)
-        partial = stored.with_suffix(".partial")
-        partial.write_bytes(pickle.dumps((result, str(point.folder))))
-        partial.replace(stored)
-        return result
+    return trim(measure, TARGET_HZ, TRIM_SLOPE, TRIM_CURVATURE)
 
 
 def tune_lo(point, code, tolerance=0.005, runs=4):
@@ -314,8 +271,6 @@ def tune_lo(point, code, tolerance=0.005, runs=4):
 
 # LONG RUNS OF THE CHAIN
 
-LONG_STOP = 100e-9
-FIGURE_START = LONG_STOP - 2 / IF_HZ
 IF_SAVES = ("v(if_ip)", "v(if_in)", "v(if_qp)", "v(if_qn)", "v(rf_in)")
 
 

@@ -21,7 +21,8 @@ class Record(dict):
 
 # READING
 
-def read_wrdata(path, names=(), min_rows=2):
+def read_wrdata(path, names=(), min_rows=2, until=None):
+    """Columns of a wrdata file. With `until`, a record whose scale stops short of it fails."""
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: no such file")
@@ -57,6 +58,10 @@ def read_wrdata(path, names=(), min_rows=2):
     if np.any(np.diff(scale) <= 0):
         index = int(np.nonzero(np.diff(scale) <= 0)[0][0]) + 1
         raise MeasurementError(f"{path}:{rows[index][0]}: {header[0]} is not strictly increasing")
+
+    # A run that stops early still writes what it has.
+    if until is not None and not scale[-1] >= float(until) * (1 - 1e-9):
+        raise MeasurementError(f"{path}: the record ends at {scale[-1]:.6g}, before {float(until):.6g}")
 
     record = Record(str(path))
     record[header[0]] = scale
@@ -203,13 +208,21 @@ def cycles(t, v, start=None, stop=None, level=0.0):
 
 # SETTLING
 
-def settle_time(t, v, edge, final_cycles=10, amplitude_tolerance=0.10,
+def settle_time(t, v, edge, final_start=None, final_cycles=10, amplitude_tolerance=0.10,
                 frequency_tolerance=0.01, min_amplitude=1e-3):
+    """Time from the edge after which every cycle stays near the final amplitude and frequency.
+
+    The final values are medians over the cycles that open at or after
+    final_start, or over the last final_cycles cycles without it, and each of
+    those cycles must itself be steady.
+    """
     t, v = check_trace(t, v)
     if not t[0] <= edge < t[-1]:
         raise MeasurementError(f"enable edge at {edge:.6g} s lies outside the record")
     if final_cycles < 1:
         raise MeasurementError("final_cycles must be at least 1")
+    if final_start is not None and not edge < final_start < t[-1]:
+        raise MeasurementError(f"final window from {final_start:.6g} s lies outside {edge:.6g} to {t[-1]:.6g} s")
 
     try:
         table = cycles(t, v, start=edge)
@@ -220,8 +233,15 @@ def settle_time(t, v, edge, final_cycles=10, amplitude_tolerance=0.10,
             f"{table.time.size} cycles after the edge, at least {2 * final_cycles} needed to judge settling")
 
     # final values
-    final_amplitude = np.median(table.amplitude[-final_cycles:])
-    final_frequency = np.median(table.frequency[-final_cycles:])
+    if final_start is None:
+        final = np.arange(table.time.size) >= table.time.size - final_cycles
+    else:
+        final = table.time >= final_start
+        if np.count_nonzero(final) < final_cycles:
+            raise MeasurementError(
+                f"{np.count_nonzero(final)} cycles from {final_start:.6g} s, at least {final_cycles} needed")
+    final_amplitude = np.median(table.amplitude[final])
+    final_frequency = np.median(table.frequency[final])
 
     # A stalled cell can still ring at the microvolt level from solver noise.
     if final_amplitude < min_amplitude:
@@ -230,10 +250,10 @@ def settle_time(t, v, edge, final_cycles=10, amplitude_tolerance=0.10,
 
     good = ((np.abs(table.amplitude / final_amplitude - 1.0) <= amplitude_tolerance)
             & (np.abs(table.frequency / final_frequency - 1.0) <= frequency_tolerance))
-    if not np.all(good[-final_cycles:]):
+    if not np.all(good[final]):
         raise MeasurementError(
-            f"the last {final_cycles} cycles are not steady within {100 * amplitude_tolerance:g} % in amplitude "
-            f"and {100 * frequency_tolerance:g} % in frequency")
+            f"the final {np.count_nonzero(final)} cycles are not steady within {100 * amplitude_tolerance:g} % "
+            f"in amplitude and {100 * frequency_tolerance:g} % in frequency")
 
     bad = np.nonzero(~good)[0]
     first_good = 0 if bad.size == 0 else bad[-1] + 1

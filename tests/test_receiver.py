@@ -5,14 +5,13 @@ import pytest
 
 from astriq import MeasurementError
 from astriq.iftone import if_frequency_error, iq_phase_error_deg, purity_db, worst_purity_db
-from astriq.receiver import (IF_HZ, IF_SAVES, KICK_RMS, KICK_STEP, LONG_STOP, Point, Run, available_amplitude, deck,
-                             _trim_key, downconversion, long_run, tone_amplitude, top_level, window_lo)
-from astriq.waveform import Record
-
-
-def uneven_time(stop, count, seed=3):
-    steps = np.random.default_rng(seed).uniform(0.2, 1.8, count)
-    return np.concatenate(([0.0], np.cumsum(steps))) * stop / steps.sum()
+from astriq import receiver
+from astriq.receiver import (FIGURE_START, FINAL_START, IF_HZ, IF_SAVES, KICK_RMS, KICK_STEP, LONG_STOP, QUADRATURE_STOP,
+                             SETTLE_STOP, SETTLED_START, SETTLED_STOP, SHORT_START, SHORT_STOP, Point, Run,
+                             available_amplitude, deck, downconversion, long_run, simulate, tone_amplitude, top_level,
+                             trim_receiver, window_lo)
+from astriq.trim import MIN_PERIODS, check_reading, read_cells
+from signals import F_LO, IF_AMPLITUDE, RF_AMPLITUDE, lo_record, long_record, uneven_time
 
 
 @pytest.fixture
@@ -133,32 +132,6 @@ def test_tone_amplitude_beside_lo_leak():
 
 # LONG RUNS
 
-F_LO = 2.41e9
-IF_AMPLITUDE = 1.6e-3
-RF_AMPLITUDE = 0.42e-3
-
-
-def long_record(lo_hz=F_LO, rf_hz=F_LO + IF_HZ, harmonic=20e-6, spur=0.0, stop=LONG_STOP, seed=5):
-    """A long run of the receiver with a -60 dBm tone, LO feedthrough and an enable transient."""
-    t = uneven_time(stop, int(stop / 4e-12), seed)
-    record = Record("synthetic")
-    record["time"] = t
-    for cell, lag in (("i", 0.0), ("q", 0.25)):
-        lo = 0.3 * np.tanh(3 * np.sin(2 * np.pi * lo_hz * t - 2 * np.pi * lag))
-        record[f"v(xdut.xcore.lo_{cell}p)"] = 1.4 + lo
-        record[f"v(xdut.xcore.lo_{cell}n)"] = 1.4 - lo
-    if_hz = rf_hz - lo_hz
-    transient = 5e-3 * np.exp(-t / 8e-9)
-    for cell, lead in (("i", 0.0), ("q", 0.5 * np.pi)):
-        angle = 2 * np.pi * if_hz * t + 0.4 + lead
-        half = 0.5 * (IF_AMPLITUDE * np.cos(angle) + harmonic * np.cos(2 * angle) + spur * np.cos(2 * np.pi * 150e6 * t)
-                      + 0.7e-3 * np.cos(2 * np.pi * lo_hz * t) + 0.1e-3 * np.cos(4 * np.pi * lo_hz * t) + transient)
-        record[f"v(if_{cell}p)"] = 1.2 + half
-        record[f"v(if_{cell}n)"] = 1.2 - half
-    record["v(rf_in)"] = RF_AMPLITUDE * np.cos(2 * np.pi * rf_hz * t) + 0.09e-3 * np.cos(2 * np.pi * lo_hz * t + 0.3)
-    return record
-
-
 def test_quiet_and_tone_runs_differ_only_in_rf(point):
     saves = IF_SAVES + ("i(vsup)",)
     quiet = deck(point, long_run("quiet", 27, 0.85, saves)).splitlines()
@@ -198,7 +171,7 @@ def test_pulled_lo_shows_in_shift_and_if_error():
 
 
 def test_long_run_readings_fail_on_bad_records():
-    short = long_record(stop=80e-9)
+    short = long_record(stop=LONG_STOP - 10e-9)
     with pytest.raises(MeasurementError, match="ends at"):
         window_lo(short)
     missing = long_record()
@@ -217,28 +190,106 @@ def test_long_run_readings_fail_on_bad_records():
         window_lo(silent)
 
 
-# TRIM CACHE KEY
-
-def _header_point(tmp_path, name, text):
-    folder = tmp_path / name
-    folder.mkdir()
-    header, netlist = folder / "header.spice", folder / "cells.spice"
-    header.write_text(text)
-    netlist.write_text("* cells\nr1 a b 1k\n")
-    return Point(header, netlist, folder, 1.8, 27.0, "tt")
+def test_purity_reads_an_unsettled_bias():
+    # An enable transient still decaying over the fit window counts against purity.
+    result = downconversion(long_record(harmonic=0.0, settle=8e-9), F_LO + IF_HZ)
+    assert worst_purity_db(result.tone_i, result.tone_q) < 25.0
 
 
-def test_trim_key_ignores_supply_and_temperature(tmp_path):
-    cold = _header_point(tmp_path, "cold", "* tt temp=-20 vdd=1.62\n.option seed=1\n.temp -20\n.param vdd=1.62\n")
-    hot = _header_point(tmp_path, "hot", "* tt temp=85 vdd=1.98\n.option seed=1\n.temp 85\n.param vdd=1.98\n")
-    hot.netlist.write_text("* The cells of bench reach\nr1 a b 1k\n")
-    assert _trim_key(cold) == _trim_key(hot)
+# RUN LENGTHS AND WINDOWS
+
+LOWEST_LO = 1.6e9     # code 0 at ss
 
 
-def test_trim_key_follows_seed_and_netlist(tmp_path):
-    one = _header_point(tmp_path, "one", ".option seed=1\n.temp 27\n")
-    two = _header_point(tmp_path, "two", ".option seed=2\n.temp 27\n")
-    three = _header_point(tmp_path, "three", ".option seed=1\n.temp 27\n")
-    three.netlist.write_text("* cells\nr1 a b 2k\n")
-    assert _trim_key(one) != _trim_key(two)
-    assert _trim_key(one) != _trim_key(three)
+@pytest.mark.parametrize("stop, start", [(SHORT_STOP, SHORT_START), (SETTLED_STOP, SETTLED_START),
+                                         (SETTLE_STOP, FINAL_START)], ids=["short", "settled", "final"])
+def test_lo_windows_hold_enough_periods(stop, start):
+    for seed in range(3):
+        record = lo_record(stop, LOWEST_LO, seed=seed)
+        t, v_i, v_q = receiver.lo_pair(record)
+        assert check_reading(read_cells(t, v_i, v_q, start, stop), 0) == pytest.approx(LOWEST_LO, rel=1e-5)
+        assert read_cells(t, v_i, v_q, start, stop).i.periods >= MIN_PERIODS
+
+
+def test_short_window_needs_its_periods():
+    t, v_i, v_q = receiver.lo_pair(lo_record(SHORT_STOP, 1.3e9))
+    with pytest.raises(MeasurementError, match="periods"):
+        check_reading(read_cells(t, v_i, v_q, SHORT_START, SHORT_STOP), 0)
+
+
+def test_if_windows_hold_two_periods():
+    assert (LONG_STOP - FIGURE_START) * IF_HZ == pytest.approx(2.0)
+    assert FIGURE_START == pytest.approx(20e-9)
+    assert QUADRATURE_STOP == pytest.approx(60e-9)
+    assert SHORT_START >= 15e-9 and FINAL_START >= SETTLE_STOP - 20e-9
+
+
+def wrdata_text(stop, step=1e-9):
+    times = np.arange(0.0, stop + 0.5 * step, step)
+    return " time v(a)\n" + "".join(f" {time:.8e} {0.1 * number:.8e}\n" for number, time in enumerate(times))
+
+
+@pytest.mark.parametrize("written, fails", [(30e-9, False), (20e-9, True), (29e-9, True)])
+def test_simulate_fails_on_a_record_that_ends_early(point, monkeypatch, written, fails):
+    def transient(folder, name, text):
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / name.replace(".spice", ".txt")).write_text(wrdata_text(written))
+
+    monkeypatch.setattr(receiver, "run_transient", transient)
+    run = Run("trim_code32", SHORT_STOP)
+    if fails:
+        with pytest.raises(MeasurementError, match="ends at"):
+            simulate(point, run)
+    else:
+        assert simulate(point, run)["time"][-1] == pytest.approx(SHORT_STOP)
+
+
+# TRIM
+
+def law(code):
+    """An LO whose best code for 2.41 GHz is 20."""
+    return F_LO * np.exp(7.5e-3 * (code - 20) + 5e-5 * ((code - 32) ** 2 - 144))
+
+
+def trim_runs(monkeypatch, q_ratio=1.0):
+    runs = []
+
+    def fake(point, run):
+        runs.append(run)
+        code_lo = law(run.code)
+        # 10 % slow before SHORT_START, so a reading that starts early is wrong
+        record = lo_record(run.stop, code_lo, early=0.9 * code_lo)
+        if q_ratio != 1.0:
+            slow = lo_record(run.stop, q_ratio * code_lo, early=0.9 * q_ratio * code_lo)
+            for name in ("v(xdut.xcore.lo_qp)", "v(xdut.xcore.lo_qn)"):
+                record[name] = slow[name]
+        return record
+
+    monkeypatch.setattr(receiver, "simulate", fake)
+    return runs
+
+
+def test_trim_runs_every_time(point, monkeypatch):
+    runs = trim_runs(monkeypatch)
+    readings = {}
+    first = trim_receiver(point, readings)
+    assert first.code == 20
+    assert first.frequency == pytest.approx(law(20), rel=1e-5)
+    assert first.untrimmed_error_pct == pytest.approx(100 * (law(32) / F_LO - 1), abs=1e-3)
+    assert sorted(readings) == sorted(code for code, _ in first.runs)
+    assert all(run.stop == SHORT_STOP and run.nominal and run.name == f"trim_code{run.code}" for run in runs)
+
+    count = len(runs)
+    second = trim_receiver(point)
+    assert len(runs) == 2 * count
+    assert [run.code for run in runs[count:]] == [run.code for run in runs[:count]]
+    assert second.code == first.code
+
+
+def test_failed_trim_keeps_its_readings(point, monkeypatch):
+    trim_runs(monkeypatch, q_ratio=1.002)
+    readings = {}
+    with pytest.raises(MeasurementError, match="disagree"):
+        trim_receiver(point, readings)
+    assert list(readings) == [32]
+    assert readings[32].i.frequency == pytest.approx(law(32), rel=1e-5)

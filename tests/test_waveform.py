@@ -61,6 +61,14 @@ def test_read_garbled(tmp_path, text):
         read_wrdata(path)
 
 
+def test_read_until_the_stop_time():
+    assert read_wrdata(CASES / "wrdata_rc.txt", until=8e-9)["time"][-1] == pytest.approx(8e-9)
+    with pytest.raises(MeasurementError, match="ends at"):
+        read_wrdata(CASES / "wrdata_rc.txt", until=10e-9)
+    with pytest.raises(MeasurementError, match="ends at"):
+        read_wrdata(CASES / "wrdata_rc.txt", until=8.01e-9)
+
+
 def test_read_missing_file_and_name(tmp_path):
     with pytest.raises(MeasurementError):
         read_wrdata(tmp_path / "absent.txt")
@@ -190,6 +198,32 @@ def test_settle_final_values_from_end_of_run():
     phase = F_LO * (t - edge) + 0.03 * F_LO * (t - 90e-9)
     stepped[late] = 0.5 * np.sin(2 * np.pi * phase[late])
     assert settle_time(t, stepped, edge) == pytest.approx(90e-9 - edge, abs=0.5e-9)
+
+
+def test_settle_final_window():
+    # With a final window, every cycle in it must be steady and the medians come from all of them.
+    edge = 2e-9
+    t = uneven_time(100e-9, 500000)
+    v = start_up(t, edge, amplitude_time=0.5e-9, frequency_time=0.5e-9)
+    stepped = v.copy()
+    late = t > 90e-9
+    phase = F_LO * (t - edge) + 0.03 * F_LO * (t - 90e-9)
+    stepped[late] = 0.5 * np.sin(2 * np.pi * phase[late])
+    assert settle_time(t, v, edge, final_start=80e-9) == pytest.approx(settle_time(t, v, edge), abs=1e-12)
+    assert settle_time(t, stepped, edge, final_start=91e-9) == pytest.approx(90e-9 - edge, abs=0.5e-9)
+    with pytest.raises(MeasurementError, match="not steady"):
+        settle_time(t, stepped, edge, final_start=80e-9)
+
+
+def test_settle_final_window_failures():
+    edge = 2e-9
+    t = uneven_time(100e-9, 500000)
+    v = start_up(t, edge, amplitude_time=0.5e-9, frequency_time=0.5e-9)
+    for start in (1e-9, 120e-9):
+        with pytest.raises(MeasurementError, match="final window"):
+            settle_time(t, v, edge, final_start=start)
+    with pytest.raises(MeasurementError, match="cycles from"):
+        settle_time(t, v, edge, final_start=99e-9)
 
 
 def test_settle_needs_the_whole_run():
