@@ -4,6 +4,20 @@
 xinvp en_n en vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16 $ drives both headers, about 0.4 pF
 xinvn en_n en vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
 
+* SETTLING ONE-SHOT
+* bypass is high from the en edge until dly crosses the NOR's threshold, 6 ns (ff) to 10 ns (ss)
+* later, and shorts every bank gate to its ladder tap while the amplitude builds
+xrdly en dly vss sky130_fd_pr__res_high_po w=0.35 l=24 $ about 24 kohm
+xcdly dly vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ about 0.4 pF
+xnorp1 nor_mid en_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnorp2 pulse dly nor_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnorn1 pulse en_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnorn2 pulse dly vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xbufp1 bypass_n pulse vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbufn1 bypass_n pulse vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbufp2 bypass bypass_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbufn2 bypass bypass_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * CELL I
 xhead_i rail_i en_n vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=4.64 ps=15.22 $ about 22 mV at 1.4 mA. The header cuts the drain current in power-down so that the sources can be held
 xrl_ip rail_i lo_ip vss sky130_fd_pr__res_high_po w=1.41 l=1.6 $ about 600 ohm at 1.4 mA, which sets the drain common mode and about 0.8 V of swing
@@ -54,10 +68,16 @@ xrc_qn load_qn vbp_load vss sky130_fd_pr__res_high_po w=0.35 l=4
 * MIM and biased through a long res_high_po. The trim gate biases are 0.3 V apart, which spreads
 * the C-V step over the vtrim span and keeps the trim steps even. The tuning bank sits on the top
 * bias, which centres its step at vtune 0.9 V. Units stay at w=16 l=0.5 or smaller, because
-* the gate and well resistance of a wider varactor spoils its Q.
+* the gate and well resistance of a wider varactor spoils its Q. The tuning bank has four units
+* and trim3 three: with three tuning units the LO at ss, 1.62 V, 85 C reached only 1.3 % above
+* 2.41 GHz, and a fourth tuning unit with four in trim3 left code 63 at ss below 2.41 GHz
+* (design notes, tuning reach).
 * About 64 kohm against 0.8 pF gives 2 pi 40 MHz R C of 13 at tt and 10.3 at ff, where both are
-* lowest, so the banks do not load the IF. 80 kohm made the gates relax more slowly from the
-* enable kick (design notes, bias time constants).
+* lowest, so the banks do not load the IF. The gates relax through it in 70 to 130 ns, so a
+* switch beside each resistor ties the gate to its tap during the one-shot. The switches are
+* small because a strong one loads the cell at the LO and kicks the tap when it opens (design
+* notes, bank bypass). trim1 sits near 0.5 V and takes an NMOS, trim3 and tune near 1.1 to 1.3 V
+* take a PMOS with its well on the tap, and trim2, 0.74 to 0.88 V, needs both.
 
 * if_ip
 xca_trim1_ip if_ip trim1_ip sky130_fd_pr__cap_mim_m3_1 w=20 l=20
@@ -66,23 +86,28 @@ xcv_trim1_ip_1 trim1_ip wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xcv_trim1_ip_2 trim1_ip wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xcv_trim1_ip_3 trim1_ip wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xrb_trim1_ip trim1_ip vb_trim1 vss sky130_fd_pr__res_high_po w=0.35 l=64
+xby_trim1_ip trim1_ip bypass vb_trim1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xca_trim2_ip if_ip trim2_ip sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcv_trim2_ip_0 trim2_ip wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xcv_trim2_ip_1 trim2_ip wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xcv_trim2_ip_2 trim2_ip wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xcv_trim2_ip_3 trim2_ip wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xrb_trim2_ip trim2_ip vb_trim2 vss sky130_fd_pr__res_high_po w=0.35 l=64
+xbyn_trim2_ip trim2_ip bypass vb_trim2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbyp_trim2_ip trim2_ip bypass_n vb_trim2 vb_trim2 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xca_trim3_ip if_ip trim3_ip sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcv_trim3_ip_0 trim3_ip wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xcv_trim3_ip_1 trim3_ip wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xcv_trim3_ip_2 trim3_ip wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
-xcv_trim3_ip_3 trim3_ip wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xrb_trim3_ip trim3_ip vb_trim3 vss sky130_fd_pr__res_high_po w=0.35 l=64
+xby_trim3_ip trim3_ip bypass_n vb_trim3 vb_trim3 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xca_tune_ip if_ip tune_ip sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcv_tune_ip_0 tune_ip wtune vss sky130_fd_pr__cap_var_lvt w=12 l=0.5
 xcv_tune_ip_1 tune_ip wtune vss sky130_fd_pr__cap_var_lvt w=12 l=0.5
 xcv_tune_ip_2 tune_ip wtune vss sky130_fd_pr__cap_var_lvt w=12 l=0.5
+xcv_tune_ip_3 tune_ip wtune vss sky130_fd_pr__cap_var_lvt w=12 l=0.5
 xrb_tune_ip tune_ip vb_tune vss sky130_fd_pr__res_high_po w=0.35 l=64
+xby_tune_ip tune_ip bypass_n vb_tune vb_tune sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * if_in
 xca_trim1_in if_in trim1_in sky130_fd_pr__cap_mim_m3_1 w=20 l=20
@@ -91,23 +116,28 @@ xcv_trim1_in_1 trim1_in wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xcv_trim1_in_2 trim1_in wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xcv_trim1_in_3 trim1_in wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xrb_trim1_in trim1_in vb_trim1 vss sky130_fd_pr__res_high_po w=0.35 l=64
+xby_trim1_in trim1_in bypass vb_trim1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xca_trim2_in if_in trim2_in sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcv_trim2_in_0 trim2_in wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xcv_trim2_in_1 trim2_in wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xcv_trim2_in_2 trim2_in wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xcv_trim2_in_3 trim2_in wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xrb_trim2_in trim2_in vb_trim2 vss sky130_fd_pr__res_high_po w=0.35 l=64
+xbyn_trim2_in trim2_in bypass vb_trim2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbyp_trim2_in trim2_in bypass_n vb_trim2 vb_trim2 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xca_trim3_in if_in trim3_in sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcv_trim3_in_0 trim3_in wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xcv_trim3_in_1 trim3_in wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xcv_trim3_in_2 trim3_in wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
-xcv_trim3_in_3 trim3_in wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xrb_trim3_in trim3_in vb_trim3 vss sky130_fd_pr__res_high_po w=0.35 l=64
+xby_trim3_in trim3_in bypass_n vb_trim3 vb_trim3 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xca_tune_in if_in tune_in sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcv_tune_in_0 tune_in wtune vss sky130_fd_pr__cap_var_lvt w=12 l=0.5
 xcv_tune_in_1 tune_in wtune vss sky130_fd_pr__cap_var_lvt w=12 l=0.5
 xcv_tune_in_2 tune_in wtune vss sky130_fd_pr__cap_var_lvt w=12 l=0.5
+xcv_tune_in_3 tune_in wtune vss sky130_fd_pr__cap_var_lvt w=12 l=0.5
 xrb_tune_in tune_in vb_tune vss sky130_fd_pr__res_high_po w=0.35 l=64
+xby_tune_in tune_in bypass_n vb_tune vb_tune sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * if_qp
 xca_trim1_qp if_qp trim1_qp sky130_fd_pr__cap_mim_m3_1 w=20 l=20
@@ -116,23 +146,28 @@ xcv_trim1_qp_1 trim1_qp wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xcv_trim1_qp_2 trim1_qp wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xcv_trim1_qp_3 trim1_qp wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xrb_trim1_qp trim1_qp vb_trim1 vss sky130_fd_pr__res_high_po w=0.35 l=64
+xby_trim1_qp trim1_qp bypass vb_trim1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xca_trim2_qp if_qp trim2_qp sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcv_trim2_qp_0 trim2_qp wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xcv_trim2_qp_1 trim2_qp wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xcv_trim2_qp_2 trim2_qp wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xcv_trim2_qp_3 trim2_qp wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xrb_trim2_qp trim2_qp vb_trim2 vss sky130_fd_pr__res_high_po w=0.35 l=64
+xbyn_trim2_qp trim2_qp bypass vb_trim2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbyp_trim2_qp trim2_qp bypass_n vb_trim2 vb_trim2 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xca_trim3_qp if_qp trim3_qp sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcv_trim3_qp_0 trim3_qp wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xcv_trim3_qp_1 trim3_qp wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xcv_trim3_qp_2 trim3_qp wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
-xcv_trim3_qp_3 trim3_qp wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xrb_trim3_qp trim3_qp vb_trim3 vss sky130_fd_pr__res_high_po w=0.35 l=64
+xby_trim3_qp trim3_qp bypass_n vb_trim3 vb_trim3 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xca_tune_qp if_qp tune_qp sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcv_tune_qp_0 tune_qp wtune vss sky130_fd_pr__cap_var_lvt w=12 l=0.5
 xcv_tune_qp_1 tune_qp wtune vss sky130_fd_pr__cap_var_lvt w=12 l=0.5
 xcv_tune_qp_2 tune_qp wtune vss sky130_fd_pr__cap_var_lvt w=12 l=0.5
+xcv_tune_qp_3 tune_qp wtune vss sky130_fd_pr__cap_var_lvt w=12 l=0.5
 xrb_tune_qp tune_qp vb_tune vss sky130_fd_pr__res_high_po w=0.35 l=64
+xby_tune_qp tune_qp bypass_n vb_tune vb_tune sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * if_qn
 xca_trim1_qn if_qn trim1_qn sky130_fd_pr__cap_mim_m3_1 w=20 l=20
@@ -141,23 +176,28 @@ xcv_trim1_qn_1 trim1_qn wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xcv_trim1_qn_2 trim1_qn wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xcv_trim1_qn_3 trim1_qn wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xrb_trim1_qn trim1_qn vb_trim1 vss sky130_fd_pr__res_high_po w=0.35 l=64
+xby_trim1_qn trim1_qn bypass vb_trim1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xca_trim2_qn if_qn trim2_qn sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcv_trim2_qn_0 trim2_qn wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xcv_trim2_qn_1 trim2_qn wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xcv_trim2_qn_2 trim2_qn wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xcv_trim2_qn_3 trim2_qn wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xrb_trim2_qn trim2_qn vb_trim2 vss sky130_fd_pr__res_high_po w=0.35 l=64
+xbyn_trim2_qn trim2_qn bypass vb_trim2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbyp_trim2_qn trim2_qn bypass_n vb_trim2 vb_trim2 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xca_trim3_qn if_qn trim3_qn sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcv_trim3_qn_0 trim3_qn wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xcv_trim3_qn_1 trim3_qn wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xcv_trim3_qn_2 trim3_qn wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
-xcv_trim3_qn_3 trim3_qn wtrim vss sky130_fd_pr__cap_var_lvt w=16 l=0.5
 xrb_trim3_qn trim3_qn vb_trim3 vss sky130_fd_pr__res_high_po w=0.35 l=64
+xby_trim3_qn trim3_qn bypass_n vb_trim3 vb_trim3 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xca_tune_qn if_qn tune_qn sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcv_tune_qn_0 tune_qn wtune vss sky130_fd_pr__cap_var_lvt w=12 l=0.5
 xcv_tune_qn_1 tune_qn wtune vss sky130_fd_pr__cap_var_lvt w=12 l=0.5
 xcv_tune_qn_2 tune_qn wtune vss sky130_fd_pr__cap_var_lvt w=12 l=0.5
+xcv_tune_qn_3 tune_qn wtune vss sky130_fd_pr__cap_var_lvt w=12 l=0.5
 xrb_tune_qn tune_qn vb_tune vss sky130_fd_pr__res_high_po w=0.35 l=64
+xby_tune_qn tune_qn bypass_n vb_tune vb_tune sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * CONTROL WELLS
 xrwell_tune vtune wtune vss sky130_fd_pr__res_high_po w=0.35 l=5 $ about 5 kohm of isolation

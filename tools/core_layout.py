@@ -13,19 +13,26 @@ ROOT = Path(__file__).resolve().parent.parent
 # for a resistor, the side for a MIM. A bank row gives its varactor count and size, and the
 # well and bias lines it hangs on.
 MOS = {
-    "head":       ("pfet_01v8",     80,  0.15, 16),
-    "load":       ("pfet_01v8_lvt", 8,   0.35, 4),
-    "pair":       ("nfet_01v8_lvt", 20,  0.15, 8),
-    "switch":     ("nfet_01v8_lvt", 10,  0.15, 4),
-    "tail":       ("nfet_01v8",     50,  0.15, 20),
-    "foot":       ("nfet_01v8",     30,  0.15, 10),
-    "hold":       ("nfet_01v8",     1,   0.15, 1),
-    "inv_p":      ("pfet_01v8",     8,   0.15, 2),
-    "inv_n":      ("nfet_01v8",     8,   0.15, 2),
-    "rep_head":   ("pfet_01v8",     4,   0.15, 1),
-    "rep_pair":   ("nfet_01v8_lvt", 2,   0.15, 1),
-    "rep_switch": ("nfet_01v8_lvt", 1,   0.15, 1),
-    "rep_source": ("nfet_01v8",     2.5, 0.15, 1),
+    "head":        ("pfet_01v8",     80,   0.15, 16),
+    "load":        ("pfet_01v8_lvt", 8,    0.35, 4),
+    "pair":        ("nfet_01v8_lvt", 20,   0.15, 8),
+    "switch":      ("nfet_01v8_lvt", 10,   0.15, 4),
+    "tail":        ("nfet_01v8",     50,   0.15, 20),
+    "foot":        ("nfet_01v8",     30,   0.15, 10),
+    "hold":        ("nfet_01v8",     1,    0.15, 1),
+    "inv_p":       ("pfet_01v8",     8,    0.15, 2),
+    "inv_n":       ("nfet_01v8",     8,    0.15, 2),
+    "rep_head":    ("pfet_01v8",     4,    0.15, 1),
+    "rep_pair":    ("nfet_01v8_lvt", 2,    0.15, 1),
+    "rep_switch":  ("nfet_01v8_lvt", 1,    0.15, 1),
+    "rep_source":  ("nfet_01v8",     2.5,  0.15, 1),
+    "nor_p":       ("pfet_01v8",     2,    0.15, 1),
+    "nor_n":       ("nfet_01v8",     0.5,  0.15, 1),
+    "buffer_p":    ("pfet_01v8",     2,    0.15, 1),
+    "buffer_n":    ("nfet_01v8",     1,    0.15, 1),
+    "bypass_nmos": ("nfet_01v8_lvt", 0.42, 0.15, 1),
+    "bypass_pmos": ("pfet_01v8_lvt", 1,    0.35, 1),
+    "bypass_wide": ("pfet_01v8_lvt", 2,    0.35, 1),
 }
 RES = {
     "rl":       (1.41, 1.6),
@@ -33,20 +40,28 @@ RES = {
     "bank":     (0.35, 64),
     "well":     (0.35, 5),
     "rep_load": (0.35, 1.25),
+    "delay":    (0.35, 24),
 }
-MIM = {"timing": 5, "couple": 7, "bank": 20, "hold": 10}
+MIM = {"timing": 5, "couple": 7, "bank": 20, "hold": 10, "delay": 14}
 BANKS = [
     # name    units  w   l    well     bias
     ("trim1", 4,     16, 0.5, "wtrim", "vb_trim1"),
     ("trim2", 4,     16, 0.5, "wtrim", "vb_trim2"),
-    ("trim3", 4,     16, 0.5, "wtrim", "vb_trim3"),
-    ("tune",  3,     12, 0.5, "wtune", "vb_tune"),
+    ("trim3", 3,     16, 0.5, "wtrim", "vb_trim3"),
+    ("tune",  4,     12, 0.5, "wtune", "vb_tune"),
 ]
 BANK_SEGMENTS = 6      # even, so both ends of a bank resistor come out at its foot
+BYPASS = {
+    # bank: its switches from the cell axis inwards, as (name, size, gate line)
+    "trim1": [("by", "bypass_nmos", "bypass")],
+    "trim2": [("byn", "bypass_nmos", "bypass"), ("byp", "bypass_wide", "bypass_n")],
+    "trim3": [("by", "bypass_pmos", "bypass_n")],
+    "tune":  [("by", "bypass_pmos", "bypass_n")],
+}
 
 PORTS = ["vdd", "vss", "en", "rf_tail", "vtune", "vtrim", "vbp_load", "vb_trim1", "vb_trim2", "vb_trim3",
          "vb_tune", "if_ip", "if_in", "if_qp", "if_qn"]
-PROBES = ["lo_ip", "lo_in", "lo_qp", "lo_qn", "tail_i", "tail_q", "hold"]
+PROBES = ["lo_ip", "lo_in", "lo_qp", "lo_qn", "tail_i", "tail_q", "hold", "pulse", "bypass", "bypass_n"]
 SOURCES = ["ip", "in", "qp", "qn"]
 COUPLING = [("ip", "qp"), ("in", "qn"), ("qp", "in"), ("qn", "ip")]   # load side, lo side
 
@@ -72,6 +87,16 @@ def table():
 
     mos("invp", "inv_p", "en_n", "en", "vdd", "vdd")
     mos("invn", "inv_n", "en_n", "en", "vss", "vss")
+    res("rdly", "delay", "en", "dly")
+    cap("cdly", "delay", "dly", "vss")
+    mos("norp1", "nor_p", "nor_mid", "en_n", "vdd", "vdd")
+    mos("norp2", "nor_p", "pulse", "dly", "nor_mid", "vdd")
+    mos("norn1", "nor_n", "pulse", "en_n", "vss", "vss")
+    mos("norn2", "nor_n", "pulse", "dly", "vss", "vss")
+    mos("bufp1", "buffer_p", "bypass_n", "pulse", "vdd", "vdd")
+    mos("bufn1", "buffer_n", "bypass_n", "pulse", "vss", "vss")
+    mos("bufp2", "buffer_p", "bypass", "bypass_n", "vdd", "vdd")
+    mos("bufn2", "buffer_n", "bypass", "bypass_n", "vss", "vss")
     for cell in "iq":
         p, n = cell + "p", cell + "n"
         rail, tail, foot = f"rail_{cell}", f"tail_{cell}", f"foot_{cell}"
@@ -98,6 +123,9 @@ def table():
             for k in range(units):
                 add(f"cv_{node}_{k}", "cap_var_lvt", (node, well, "vss"), w, l)
             res(f"rb_{node}", "bank", node, bias)
+            for prefix, role, gate in BYPASS[bank]:
+                body = bias if MOS[role][0].startswith("pfet") else "vss"
+                mos(f"{prefix}_{node}", role, node, gate, bias, body)
     res("rwell_tune", "well", "vtune", "wtune")
     res("rwell_trim", "well", "vtrim", "wtrim")
     mos("rep_head", "rep_head", "rep_rail", "vss", "vdd", "vdd")
@@ -616,9 +644,14 @@ CHANNEL = ["load_in", "load_ip", "load_qp", "load_qn"]   # load tracks, bottom f
 TAB_X, TAB_Y = 0.4, 0.6            # gate node via stack beyond the capm's right edge
 RES_Y = 0.4
 STRIP_GAP = 0.5                    # bottom plate to the varactor strip's well
-LINE_WIDTH, LINE_PITCH = 0.5, 0.8  # bias and well lines of a row
-ROW_GAP_BANK = 2.0                 # well line to the bottom plate of the next row
+LINE_WIDTH, LINE_PITCH = 0.5, 0.8  # lines of a row
+WELL_DROP = 0.9                    # strip's well to the row's well line
+SWITCH_DROP = 1.5                  # strip's well to the bypass switches, past 1.27 of n-well spacing
+LINES_DROP = 1.3                   # top of the switches to the first line under them
+SWITCH_LINES = ["bias", "vss", "bypass", "bypass_n"]   # under the switches, top first
+ROW_GAP_BANK = 2.0                 # last line to the bottom plate of the next row
 JOIN = 1.0                         # met4 joining the top plates of a column
+RISERS = {"bypass": 2 * COLUMN + 0.75, "bypass_n": 2 * COLUMN + 1.5, "vss": 2 * COLUMN + 2.0}
 
 
 def pair_islands(a, b):
@@ -906,10 +939,68 @@ def draw_centre(top, devices, lines, high, top_y):
     return cap_top - side
 
 
-def bank_unit(name, units, w, l, res_w, res_l):
-    """One bank MIM with its bias resistor underneath and its varactors in a strip below it,
-    pinned by role. The strip is turned so that the gates run along the plate with their
-    contacts towards the tab, and the well columns leave on the far side."""
+def bank_switch(name, model, w, l):
+    """One bypass switch with its channel across a single diffusion, the drain stripe on top
+    at y = 0 and the source below, the gate led out to a contact on the left and the body tap
+    on the right. The drain's met1 reaches 0.29 above the diffusion, where the unit joins it."""
+    dev = Device(name)
+    pmos = model.startswith("pfet")
+    height = 2 * STRIPE + l
+    gate_y = -STRIPE - l / 2
+    tap = (w + DIFF_GAP, w + DIFF_GAP + TAP)
+    dev.box("diff", 0, -height, w, 0)
+    dev.box("tap", tap[0], -height, tap[1], 0)
+
+    # drain and source stripes
+    licons = spread(0.12, w - 0.12, 0.17, 0.34)
+    li_x = (licons[0] - 0.08, licons[-1] + 0.25)
+    mcons = spread(li_x[0], li_x[1], 0.17, 0.36)
+    for net, y0, above in (("drain", -STRIPE, STRIPE), ("source", -height, 0)):
+        for x in licons:
+            dev.box("licon", x, y0 + 0.06, x + 0.17, y0 + 0.23)
+        dev.box("li", li_x[0], y0 + 0.03, li_x[1], y0 + 0.26)
+        for x in mcons:
+            dev.box("mcon", x, y0 + 0.06, x + 0.17, y0 + 0.23)
+        dev.pin(net, "met1", dev.box("met1", mcons[0] - 0.03, y0, mcons[-1] + 0.2, y0 + STRIPE + above))
+
+    # gate and its contact
+    dev.box("poly", -0.5, -STRIPE - l, w + 0.13, -STRIPE)
+    dev.box("poly", -0.5, gate_y - 0.135, -0.13, gate_y + 0.135)
+    dev.box("licon", -0.42, gate_y - 0.085, -0.25, gate_y + 0.085)
+    dev.box("npc", -0.52, gate_y - 0.185, -0.15, gate_y + 0.185)
+    dev.box("li", -0.5, gate_y - 0.165, -0.17, gate_y + 0.165)
+    dev.box("mcon", -0.42, gate_y - 0.085, -0.25, gate_y + 0.085)
+    dev.pin("gate", "met1", dev.box("met1", -0.465, gate_y - 0.145, -0.205, gate_y + 0.145))
+
+    # body tap, with met1 on its lowest contact only, clear of the drain's met1
+    centre_x = (tap[0] + tap[1]) / 2
+    rows = spread(-height + 0.12, -0.12, 0.17, 0.34)
+    for y in rows:
+        dev.box("licon", centre_x - 0.085, y, centre_x + 0.085, y + 0.17)
+    dev.box("li", centre_x - 0.085, -height + 0.04, centre_x + 0.085, -0.04)
+    dev.box("mcon", centre_x - 0.085, rows[0], centre_x + 0.085, rows[0] + 0.17)
+    dev.pin("tap", "met1", dev.box("met1", centre_x - 0.13, rows[0] - 0.06, centre_x + 0.13, rows[0] + 0.23))
+
+    # implants and wells
+    body, well = ("psdm", "nsdm") if pmos else ("nsdm", "psdm")
+    split = w + DIFF_GAP / 2
+    dev.box(body, -0.125, -height - 0.125, split, 0.125)
+    dev.box(well, split, -height - 0.125, tap[1] + 0.125, 0.125)
+    if model.endswith("_lvt"):
+        dev.box("lvtn", -0.18, -STRIPE - l - 0.18, w + 0.18, -STRIPE + 0.18)
+    if pmos:
+        dev.box("nwell", -0.18, -height - 0.18, tap[1] + 0.18, 0.18)
+    dev.pmos = pmos
+    dev.height = height
+    dev.width = tap[1]
+    return dev
+
+
+def bank_unit(name, units, w, l, res_w, res_l, switches, switch_cells):
+    """One bank MIM with its bias resistor underneath, its varactors in a strip below it and
+    its bypass switches below the strip, pinned by role. The strip is turned so that the gates
+    run along the plate with their contacts towards the tab, and the well columns leave on the
+    far side."""
     dev = Device(name)
     side = MIM["bank"]
     plate = Placed(dev, mim(f"{name}_mim", side), 0, 0)
@@ -925,11 +1016,17 @@ def bank_unit(name, units, w, l, res_w, res_l):
     top_pad = max((box for _, box in var.pins["gate"]), key=lambda box: box[3])
     vwire(dev, "met1", tab_x, top_pad[1] + 0.1, TAB_Y, 0.29)
 
-    # row lines under the strip
-    bias_y = strip_bottom - 0.3 - LINE_WIDTH / 2
-    well_y = bias_y - LINE_PITCH
-    dev.lines = {"bias": bias_y, "well": well_y}
-    dev.bottom = well_y - LINE_WIDTH / 2
+    # row lines: the well line under the strip, the others under the switches
+    well_y = strip_bottom - WELL_DROP
+    switch_y = strip_bottom - SWITCH_DROP
+    needed = {"bias"} | {gate for _, gate in switches}
+    if any(not switch_cells[role].pmos for role, _ in switches):
+        needed.add("vss")
+    names = [net for net in SWITCH_LINES if net in needed]
+    dev.lines = {"well": well_y}
+    dev.lines.update({net: switch_y - LINES_DROP - n * LINE_PITCH for n, net in enumerate(names)})
+    bias_y = dev.lines["bias"]
+    dev.bottom = min(dev.lines.values()) - LINE_WIDTH / 2
 
     # well columns joined beyond the gate ends
     columns = var.pins["well"]
@@ -940,15 +1037,46 @@ def bank_unit(name, units, w, l, res_w, res_l):
     via_stack(dev, bar_x, well_y, "met1", "met2")
 
     # bias resistor, both ends at its foot: the gate end beside the tab, the bias end down
-    # across the strip on met2
+    # across the strip on met2 and under the well line on met1
     res = resistor(f"{name}_res", res_w, res_l, segments=BANK_SEGMENTS, ends=("bias", "gate"), links="li")
     res = Placed(dev, res, side - 0.4 - res.width, RES_Y)
     head = res.pin("gate")
     hwire(dev, "met1", centre(head)[0], tab_x, TAB_Y, 0.29)
     head = res.pin("bias")
     x, y = centre(head)[0], head[1] + 0.3
+    turn = strip_bottom - 0.3
     via_stack(dev, x, y, "met1", "met2")
-    vwire(dev, "met2", x, y, bias_y, 0.3)
+    vwire(dev, "met2", x, y, turn, 0.3)
+    via_stack(dev, x, turn, "met1", "met2")
+    vwire(dev, "met1", x, turn, bias_y, 0.26)
+    via_stack(dev, x, bias_y, "met1", "met2")
+
+    # BYPASS SWITCHES
+    # Side by side under the gate node's end of the strip, the first beside the cell axis. Each
+    # drain joins the gate node's met1 above the diffusions, and each terminal drops on met1 to
+    # its own line. The n-wells and taps of a PMOS and of its mirror image meet on the axis.
+    axis = side + (COLUMN - side) / 2
+    right = axis - 0.15
+    drains = []
+    for role, gate in switches:
+        cell = switch_cells[role]
+        x0 = right - cell.width
+        switch = Placed(dev, cell, x0, switch_y)
+        ends = [("source", "bias"), ("tap", "bias" if cell.pmos else "vss"), ("gate", gate)]
+        for pin, net in ends:
+            x, y = centre(switch.pin(pin))
+            vwire(dev, "met1", x, y, dev.lines[net], 0.26)
+            via_stack(dev, x, dev.lines[net], "met1", "met2")
+        if not drains:
+            implant = "nsdm" if cell.pmos else "psdm"
+            dev.box(implant, right, switch_y - cell.height - 0.125, axis, switch_y + 0.125)
+            if cell.pmos:
+                dev.box("nwell", right, switch_y - cell.height - 0.18, axis, switch_y + 0.18)
+        drains.append(switch.pin("drain"))
+        right = x0 - 0.7
+    lowest = min((box for _, box in var.pins["gate"]), key=lambda box: box[1])
+    vwire(dev, "met1", tab_x, lowest[3] - 0.1, switch_y, 0.29)
+    hwire(dev, "met1", min(box[0] for box in drains), tab_x + 0.145, switch_y + STRIPE / 2, STRIPE)
 
     dev.pin("plate", "met4", plate.pin("top"))
     dev.width = side
@@ -957,24 +1085,26 @@ def bank_unit(name, units, w, l, res_w, res_l):
 
 def draw_banks(top, devices, info, capm_top):
     """Four rows of bank units, one column for each source under its own cell half."""
-    units = {}
-    for bank, count, w, l, well, bias in BANKS:
-        shape = (count, w, l)
-        if shape not in units:
-            units[shape] = bank_unit(f"bank_{len(units)}", count, w, l, *RES["bank"])
+    switch_cells = {}
+    for switches in BYPASS.values():
+        for _, role, _ in switches:
+            if role not in switch_cells:
+                switch_cells[role] = bank_switch(role, *MOS[role][:3])
     side = MIM["bank"]
     reach = 2 * COLUMN + 3.5
     lines, bottoms = {}, []
     bottom = capm_top - side
     for row, (bank, count, w, l, well, bias) in enumerate(BANKS):
-        unit = units[(count, w, l)]
+        switches = [(role, gate) for _, role, gate in BYPASS[bank]]
+        unit = bank_unit(f"bank_{bank}", count, w, l, *RES["bank"], switches, switch_cells)
         bottoms.append(bottom)
         for cell, axis, sign in (("i", -AXIS, 1), ("q", AXIS, -1)):
             frame = Frame(top, axis, sign)
             for s in (-1, 1):
                 frame.put(unit, s * COLUMN / 2 - side / 2, bottom, mirrored=s > 0)
-        lines.setdefault(well, []).append(hwire(top, "met2", -reach, reach, bottom + unit.lines["well"], LINE_WIDTH))
-        lines[bias] = hwire(top, "met2", -reach, reach, bottom + unit.lines["bias"], LINE_WIDTH)
+        for net, y in unit.lines.items():
+            name = {"well": well, "bias": bias}.get(net, net)
+            lines.setdefault(name, []).append(hwire(top, "met2", -reach, reach, bottom + y, LINE_WIDTH))
         bottom += unit.bottom - ROW_GAP_BANK - side
 
     # top plates of a column joined down from the source turn
@@ -999,7 +1129,120 @@ def draw_banks(top, devices, info, capm_top):
             for y in ys:
                 via_stack(top, riser, y, "met1", "met2")
     for bank, count, w, l, well, bias in BANKS:
-        labels[bias] = ("met2", lines[bias])
+        labels[bias] = ("met2", lines[bias][0])
+
+    # The bypass, bypass_n and vss lines of the rows meet risers beyond the last column, as
+    # far out as the tuning well's resistor allows, because a riser loads the outer column.
+    joins = {}
+    for net, x in RISERS.items():
+        ys = [centre(box)[1] for box in lines[net]]
+        for y in ys:
+            via_stack(top, x, y, "met1", "met2")
+        joins[net] = (x, min(ys) - 0.16)
+    return labels, joins
+
+
+def draw_one_shot(top, devices, lines, high, joins, turn, line_end, mim_x):
+    """The settling one-shot beyond the Q cell: the delay MIM beside the lines above the cells,
+    the delay resistor along the edge from en up to it, and the NOR and buffers between, whose
+    outputs go down to the bank risers and turn onto them at y = turn."""
+    reach = 2 * COLUMN + 3.5
+    centre_x = AXIS + 19.5
+    placed = {}
+
+    def pins(name, net):
+        return met2_pins(placed[name], net)
+
+    def extend(net, x):
+        y = centre(lines[net])[1]
+        return hwire(top, "met2", line_end - 0.1, x + 0.2, y, 0.5)
+
+    # NMOS AND PMOS ROWS
+    rows = [
+        ("nor_n", devices["norn1"], [["vss", "en_n", "pulse"], ["pulse", "dly", "vss"]],
+         {"en_n": "bottom", "dly": "bottom"}, "vss", {}),
+        ("buffer_n", devices["bufn1"], [["bypass_n", "pulse", "vss"], ["vss", "bypass_n", "bypass"]],
+         {"pulse": "bottom", "bypass_n": "bottom"}, "vss", dict(straps=["bypass_n", "vss", "bypass"])),
+        ("nor_p", devices["norp1"], [["vdd", "en_n", "nor_mid", "dly", "pulse"]],
+         {"en_n": "bottom", "dly": "top"}, "vdd", dict(straps=["vdd", "pulse"])),
+        ("buffer_p", devices["bufp1"], [["bypass_n", "pulse", "vdd", "bypass_n", "bypass"]],
+         {"pulse": "bottom", "bypass_n": "top"}, "vdd", dict(straps=["vdd", "bypass_n", "bypass"])),
+    ]
+    span = max(row_of("probe", *row[1:5], **row[5]).width for row in rows) + 0.2
+    y = centre(lines["rf_tail"])[1] + 0.6
+    for name, device, islands, bars, tap_net, options in rows:
+        dev = row_of(f"{name}_row", device, islands, bars, tap_net, span=span, **options)
+        y += {"nor_p": 0.5, "buffer_p": 0.65}.get(name, 0.0)
+        y -= dev.rows[0]
+        placed[name] = Placed(top, dev, centre_x - dev.width / 2, y)
+        y += dev.rows[1]
+
+    # DELAY MIM AND RESISTOR
+    side = MIM["delay"]
+    mim_y = high["vdd"][3] - 0.2 - side
+    Placed(top, mim("cdly_mim", side), mim_x, mim_y)
+    device = devices["rdly"]
+    res = resistor("rdly_res", device["w"], device["l"], ends=("en", "dly"))
+    en_y = centre(lines["en"])[1]
+    res_x, res_y = reach - 0.7, en_y - (HEAD + 0.08) / 2
+    if res_y + res.length > mim_y - 1.0:
+        raise ValueError("the delay resistor runs into its MIM")
+    res = Placed(top, res, res_x - res.width / 2, res_y)
+    extend("en", res_x)
+    via_stack(top, res_x, en_y, "met1", "met2")
+    dly_y = centre(res.pin("dly"))[1]
+    via_stack(top, res_x, dly_y, "met1", "met4")
+    vwire(top, "met4", res_x, dly_y, mim_y + 0.5, 0.5)
+
+    # SPINES
+    x = {net: centre_x + 0.75 * n for n, net in enumerate(["en_n", "pulse", "vss", "vdd", "dly"], -2)}
+    spine(top, x["en_n"], pins("nor_n", "en_n") + pins("nor_p", "en_n") + [("met2", extend("en_n", x["en_n"]))])
+    pulse = spine(top, x["pulse"], pins("nor_n", "pulse") + pins("nor_p", "pulse") + pins("buffer_n", "pulse")
+                  + pins("buffer_p", "pulse"))
+    vss = pins("nor_n", "vss") + pins("buffer_n", "vss") + [("met2", extend("vss", joins["vss"][0]))]
+    spine(top, x["vss"], vss)
+    dly = pins("nor_n", "dly") + pins("nor_p", "dly")
+    spine(top, x["dly"], dly, span=(landing(dly)[0], dly_y + 0.2))
+    hwire(top, "met3", x["dly"] - 0.2, res_x, dly_y, 0.4)
+    labels = {"pulse": ("met3", pulse)}
+    for net in ("bypass_n", "bypass"):
+        riser_x, bottom = joins[net]
+        boxes = pins("buffer_n", net) + pins("buffer_p", net)
+        labels[net] = ("met3", spine(top, riser_x, boxes, span=(turn - 0.25, landing(boxes)[1])))
+        via_stack(top, riser_x, turn, "met1", "met3", pads={"met3": 0.4})
+        vwire(top, "met1", riser_x, bottom, turn, 0.26)
+    # the vss riser goes on up to the MIM's bottom plate, away from the coupling MIM below it
+    riser_x, bottom = joins["vss"]
+    plate_y = mim_y - 0.35
+    vwire(top, "met1", riser_x, bottom, plate_y, 0.26)
+    via_stack(top, riser_x, centre(lines["vss"])[1], "met1", "met2")
+    via_stack(top, riser_x, plate_y, "met1", "met3", pads={"met3": 0.5})
+
+    # TAP COLUMNS AND VDD
+    # The PMOS rows stand apart because their tap contacts would come 0.17 um close, so
+    # their wells and tap columns are bridged. Their taps meet the vdd spine on a met2 cap
+    # above the rows, from which vdd rises under the delay MIM to the line above the cells.
+    lower, upper = (placed[name] for name in ("nor_p", "buffer_p"))
+    for (layer, low), (_, high_box) in zip(lower.pins["vdd"], upper.pins["vdd"]):
+        if layer == "met1":
+            vwire(top, "met1", centre(low)[0], low[3] - 0.1, high_box[1] + 0.1, 0.26)
+    x0, x1 = centre_x - span / 2 - 0.18, centre_x + span / 2 + 0.18
+    top.box("nwell", x0, lower.pin("vdd", "met1")[1] - 0.18, x1, upper.pin("vdd", "met1")[3] + 0.18)
+    vss_y = centre(lines["vss"])[1]
+    for layer, column in placed["nor_n"].pins["vss"]:
+        if layer == "met1":
+            vwire(top, "met1", centre(column)[0], column[1] + 0.1, vss_y, 0.26)
+            via_stack(top, centre(column)[0], vss_y, "met1", "met2")
+    cap_y = placed["buffer_p"].pin("vdd", "met1")[3] + 0.3
+    columns = [centre(box)[0] for layer, box in placed["buffer_p"].pins["vdd"] if layer == "met1"]
+    cap = hwire(top, "met2", min(columns) - 0.2, max(columns) + 0.2, cap_y, 0.3)
+    for column in columns:
+        vwire(top, "met1", column, cap_y - 0.4, cap_y, 0.26)
+        via_stack(top, column, cap_y, "met1", "met2")
+    spine(top, x["vdd"], pins("nor_p", "vdd") + pins("buffer_p", "vdd") + [("met2", cap)])
+    vdd_y = centre(high["vdd"])[1]
+    vwire(top, "met2", x["vdd"], cap_y, vdd_y, 0.3)
+    hwire(top, "met2", line_end - 0.1, x["vdd"] + 0.15, vdd_y, 0.5)
     return labels
 
 
@@ -1049,7 +1292,13 @@ def draw_core():
     # CENTRE AND BANKS
     chold_bottom = draw_centre(top, devices, lines, high, first["load_top"])
     capm_top = min(first["ct_bottom"], chold_bottom) - 0.2 - 1.34 - 0.5
-    labels = draw_banks(top, devices, info, capm_top)
+    labels, joins = draw_banks(top, devices, info, capm_top)
+
+    # ONE-SHOT
+    # Magic wants 1.34 um from a capm to any other met3: the delay MIM keeps it from the Q
+    # cell's outer coupling riser, and the one-shot's met3 from the first bank row.
+    mim_x = max(x for _, x in info["q"]["risers"]) + 0.2 + 1.4
+    labels.update(draw_one_shot(top, devices, lines, high, joins, capm_top + 1.6, width, mim_x))
 
     # LABELS
     for net in ("rf_tail", "en", "vss", "hold"):
