@@ -29,7 +29,7 @@ chain: setup extracted
 	signoff sim signoff/astriq.toml chain --corner tt
 
 # conversion gain, LO shift and input compression at tt, not part of CI
-level: setup
+level: setup extracted
 	$(PYTHON) tools/level_sweep.py
 
 # start-up at ss over fixed-seed mismatch samples, not part of CI. Everything that the

@@ -136,6 +136,10 @@ def _kick_sources(kind):
     raise MeasurementError(f"unknown kick {kind!r}")
 
 
+def one_shot_nodeset(prefix):
+    return f".nodeset v({prefix}pulse)=0 v({prefix}bypass)=0 v({prefix}bypass_n)={{vdd}}"
+
+
 def deck(point, run):
     if not 0 <= run.code <= 63:
         raise MeasurementError(f"code {run.code} lies outside 0 to 63")
@@ -165,7 +169,9 @@ def deck(point, run):
     lines += _kick_sources(run.kick)
 
     # SOLVER
-    lines += [SOLVER_LINE]
+    # A starting guess on the settling one-shot's outputs, which are low and high in both power-down and
+    # operation. Without it the plain Newton solve can turn the bank switches on and overflow a varactor.
+    lines += [SOLVER_LINE, one_shot_nodeset("xdut.xcore.")]
 
     saves = [f"v({node})" for node in LO_NODES] + list(run.saves)
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",

@@ -4,8 +4,8 @@ from astriq import MeasurementError
 from astriq.iftone import lo_lead_deg
 from astriq.ngspice import SOLVER_LINE, run_transient
 from astriq.receiver import (EDGE, EN_EDGE, IF_LOAD_FARAD, IREF, PAD_FARAD, PIN_SOURCE_OHM, RF_SOURCE_OHM, ROOT,
-                             SHORT_START, SHORT_STOP, TARGET_HZ, VTUNE_MID, VTUNE_SOURCE_OHM, point_from_environment,
-                             report)
+                             SHORT_START, SHORT_STOP, TARGET_HZ, VTUNE_MID, VTUNE_SOURCE_OHM, one_shot_nodeset,
+                             point_from_environment, report)
 from astriq.trim import check_reading, read_cells
 from astriq.waveform import read_wrdata, window_mean
 
@@ -65,6 +65,7 @@ cqn if_qn 0 {load_farad}
 ikick 0 xcore.lo_ip pulse(0 50u 1.5n 20p 20p 80p 1)
 
 {solver}
+{nodeset}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -84,7 +85,7 @@ def deck(point, current):
     return DECK.format(header=point.header, netlist=point.netlist, circuits=ROOT / "circuits", current=current,
                        current_ua=current * 1e6, iref=IREF, rf_ohm=RF_SOURCE_OHM, pad_farad=PAD_FARAD, vtune=VTUNE_MID,
                        vtune_ohm=VTUNE_SOURCE_OHM, en_edge=EN_EDGE, en_top=EN_EDGE + EDGE, pin_ohm=PIN_SOURCE_OHM,
-                       load_farad=IF_LOAD_FARAD, solver=SOLVER_LINE, saves=" ".join(SAVES), stop=SHORT_STOP)
+                       load_farad=IF_LOAD_FARAD, solver=SOLVER_LINE, nodeset=one_shot_nodeset("xcore."), saves=" ".join(SAVES), stop=SHORT_STOP)
 
 
 def reading(record):

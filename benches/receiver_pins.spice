@@ -27,3 +27,8 @@ cload_qp if_qp vss 1p
 cload_qn if_qn vss 1p
 
 xdut vdd vss rf_in vtune iref en trim0 trim1 trim2 trim3 trim4 trim5 if_ip if_in if_qp if_qn astriq_rx
+
+* ONE-SHOT STARTING GUESS
+* The settling one-shot's outputs are low and high in both power-down and operation, and a guess on
+* them keeps the operating point solve from turning the bank switches on and overflowing a varactor.
+.nodeset v(xdut.xcore.pulse)=0 v(xdut.xcore.bypass)=0 v(xdut.xcore.bypass_n)={vdd}

@@ -28,20 +28,23 @@ xmtail tail_ref tail_ref vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.72
 xc1 tail_ref vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * TAIL SERVO
-* rf_tail takes its DC from tail_ref through this transconductor instead of a resistor. Its output
-* is two drains, so it does not load the LNA at the RF, and its 2.5 mS on the 2.2 pF of C2 and the
-* tail gates (about 1 ns) takes up the enable kick of the tail devices and the LNA's slow settling
-* behind C2, which a 10 kohm resistor passed on for tens of ns (design notes, tail servo).
-* The output is the difference of the two drain currents, so the tail current sets no offset.
-xsv_a sv_pa tail_ref sv_tail vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=4 ad=9.28 as=13.92 pd=1.16 ps=33.74 $ 100 uA each, weak inversion, short for little gate on rf_tail
-xsv_b sv_pb rf_tail sv_tail vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=4 ad=9.28 as=13.92 pd=1.16 ps=33.74
-xsv_tail sv_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74 $ four vbn units, 200 uA
-xsv_pa sv_pa sv_pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=0.58 ps=17.16 $ mirror poles near 1 GHz, well above the 180 MHz loop crossing
-xsv_pao rf_tail sv_pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=0.58 ps=17.16
-xsv_pb sv_pb sv_pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=0.58 ps=17.16
-xsv_pbo sv_nb sv_pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=0.58 ps=17.16
-xsv_nb sv_nb sv_nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
-xsv_nbo rf_tail sv_nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
+* rf_tail takes its DC from tail_ref through this transconductor instead of a resistor. Its
+* output is two drains, and it senses rf_tail through a low-pass, so that it does not load the
+* LNA at the RF (sensing rf_tail directly, its mirrors still passed about 1 mS at 2.41 GHz and
+* took 0.5 dB of LNA gain). Its 1.2 mS on the 2.2 pF of C2 and the tail gates takes up the
+* enable kick of the tail devices and the LNA's slow settling behind C2 within a few ns, which
+* a 10 kohm resistor passed on for tens of ns (design notes, tail servo). The output is the
+* difference of the two drain currents, so the tail current sets no offset.
+xsv_r rf_tail sv_sense vss sky130_fd_pr__res_high_po w=0.35 l=20 $ about 20 kohm, with the sensing gate a pole near 300 MHz
+xsv_a sv_pa tail_ref sv_tail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.74 $ 50 uA each, weak inversion
+xsv_b sv_pb sv_sense sv_tail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.74
+xsv_tail sv_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16 $ two vbn units, 100 uA
+xsv_pa sv_pa sv_pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16 $ mirror poles near 1 GHz
+xsv_pao rf_tail sv_pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
+xsv_pb sv_pb sv_pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
+xsv_pbo sv_nb sv_pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
+xsv_nb sv_nb sv_nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=0.58 ps=5.16
+xsv_nbo rf_tail sv_nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=0.58 ps=5.16
 
 * LNA REFERENCE
 * 40 units = 50 uA into the LNA replica diode at 0.5 to 0.7 V

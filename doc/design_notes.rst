@@ -1015,3 +1015,291 @@ Mismatch samples still drift
    the fit window. In the CI run of commit f60eb70 all 20 gave a value, from
    -20.5 to +26.3 degrees at 3 sigma, with cell I leading by 78 to 99
    degrees. No change of the coupling was tried in this revision.
+
+Settling within 20 ns of enable
+-------------------------------
+
+The landed core's bank gates relaxed through their 64 kohm resistors in 71
+to 128 ns, so the start-up runs lasted 650 ns and the LO over 15 to 30 ns
+sat 0.76 % below its final value at ss. We first traced what moves after
+the enable edge, in 200 ns receiver runs of the landed extracted core at
+the trimmed codes, 1.8 V and 27 C, with the main nodes saved (*scratch*,
+tt code 37 and ss code 46):
+
+- rf_tail dips by 16 mV at 0.8 ns, when the tail devices form their
+  channels, comes back to 4 mV low within 2 ns through R2 and then creeps
+  up over 50 ns with the LNA output, which rings down over about 50 ns
+  after its own enable kick (the low-frequency loop of the AC-coupled
+  feedback). The pair sources follow the tail current, 7 mV high at 5 ns,
+  and the bank gates follow the sources through their MIMs.
+- vtrim rises by 3 to 4 mV through the trim wells and decays with
+  26 kohm times 1.3 pF.
+- The bank gates, and the ladder taps that they push current into, carry
+  what is left for 100 ns.
+
+With rf_tail held by an ideal source (a diagnostic run) the LO over 15 to
+30 ns lay within 0.16 % (tt) and 0.05 % (ss) of its value at 100 ns, so
+rf_tail was the main lever.
+
+Tail servo in place of R2
+   R2 at 10 kohm made rf_tail worse, not better. The kick then decays with
+   R2 times C2 (23 ns), and C2 passes the LNA output's slow settling on to
+   rf_tail as that time constant times its slope. rf_tail was still 3 to
+   4 mV low at 15 to 20 ns and the LO 0.5 % low at tt (*scratch*), also with
+   R2 shorted by the one-shot and with the LNA's bias chain at four times
+   its current, which settled ib_lna but not the LNA output. Shorting the
+   LNA's two bias resistors during the one-shot did not settle its output
+   either.
+
+   rf_tail now takes its DC from tail_ref through a transconductor (bias
+   block, tail servo): a symmetrical OTA whose output is the difference of
+   its two drain currents, so its offset does not depend on its tail
+   current. It senses rf_tail through 20 kohm, because with the sensing gate
+   on rf_tail directly its mirrors still passed about 1 mS at 2.41 GHz and
+   the LNA gain in the chain fell from 16.1 to 15.6 dB at tt (``signoff sim
+   signoff/astriq.toml chain --corner tt``, first servo). A first servo with
+   pfet_01v8 mirrors sat at 0.1 V (that device's threshold is near 1 V at
+   l = 0.5 um), and a five-transistor OTA with lvt devices had 5 to 23 mV of
+   offset, because its tail source ran out of headroom at ss. The
+   symmetrical OTA holds rf_tail 0.6 to 2.4 mV above tail_ref at seven
+   supply, temperature and process points (*scratch* operating points). Its
+   loop has 41 to 42 dB of DC gain and a phase margin of 65 to 71 degrees
+   (``signoff sim signoff/astriq.toml tail_loop --corner tt,ss,ff``, project
+   row tail_servo_stability). It costs 0.36 mW.
+
+   The tail nodes themselves cannot be held at their running values in
+   power-down as the sources are: a tail device whose gate sits at rf_tail
+   conducts as soon as its drain is above its source, so its channel charge
+   must change at enable, and the servo takes that charge up instead.
+
+vtrim
+   The vtrim filter capacitor is 10 pF instead of 1.3 pF, which keeps the
+   well kick within 0.8 mV and holds vtrim stiff at the IF.
+
+Bank bypass
+   A one-shot in the core (an RC delay of 24 kohm and 0.4 pF into a NOR with
+   en_n, and two inverters) ties each bank gate to its ladder tap for the
+   first 6 ns (ff) to 10 ns (ss) after en, while the amplitude builds. The
+   switches had to stay small. LO over 5 ns windows against its value at
+   100 ns, trimmed codes (*scratch*):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bypass
+        - tt at 15 / 20 / 30 ns
+        - ss at 15 / 20 / 30 ns
+        - Note
+      * - none (servo, 10 pF on vtrim)
+        - -0.02 / -0.02 / 0.00 %
+        - -0.25 / -0.22 / -0.15 %
+        - gates 2 to 3 mV high at ss for 100 ns
+      * - switches of 1 to 8 um, pulse 12 to 17 ns (R2 10 kohm)
+        - LO -13 % during the pulse
+        - taps +29 mV at release
+        - channel charge of the switches; settled in 90 ns
+      * - switches at a tap of R_b, 2.5 kohm from the gate
+        - +0.13 / +0.05 / +0.01 %
+        - -0.05 / -0.12 / -0.13 %
+        -
+      * - NMOS 1 um, PMOS 4 um
+        - +0.27 / +0.13 / +0.04 %
+        - +0.09 / -0.05 / -0.11 %
+        - taps +20 mV at release
+      * - pulse 10 to 17 ns
+        - +0.37 / +0.16 / +0.03 %
+        - +0.26 / +0.01 / -0.10 %
+        - the release at ss falls into the window
+      * - NMOS 0.42 um, TG 0.42 and 2 um, PMOS 1 um at the gate (kept)
+        - +0.12 / +0.04 / +0.01 %
+        - -0.05 / -0.11 / -0.11 %
+        -
+
+   A strong switch loads the cell at the LO, so the amplitude jumps when
+   it opens, and its channel charge kicks the tap, which then feeds the
+   gates for a few ns. A single MOS across a node with 100 mV of LO swing
+   also pumps its DC by a few mV whatever its width, so trim1's NMOS
+   leaves its gates up to 7 mV high, relaxing through R_b over 100 ns at
+   a small share of the LO.
+
+   With the PMOS switches the plain Newton solve of the operating point
+   overflowed a varactor in most runs, and the sparse solver's try then
+   took 2.6 times as long. A ``.nodeset`` on the one-shot's outputs
+   (pulse and bypass low, bypass_n high, as in both power-down and
+   operation) removes it in the receiver, core and LNA testbenches.
+
+Bias time constants after the change
+   From 150 ns runs of the receiver with the extracted core at the trimmed
+   codes, 1.8 V and 27 C (*scratch*, the netlist of the chain bench's
+   run):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Node
+        - After the edge
+        - LO share from 15 ns
+      * - bank gates
+        - tied to their taps for 6 to 10 ns; then up to 7 mV (trim1) and
+          4 mV (trim2) above final, relaxing through R_b in 70 to 130 ns
+        - within 0.1 %
+      * - ladder taps
+        - kicked 10 to 15 mV by the switches at release, back within 3 mV
+          in 10 ns and 1 mV in 20 ns
+        - through the gates only
+      * - rf_tail
+        - within 1 mV from 5 ns (servo loop crossing near 90 MHz); a last
+          0.8 mV over 100 ns follows the LNA output at tt
+        - about 0.05 %
+      * - tail_ref, vbp_dac
+        - within 0.5 mV; vbp_dac moves 0.7 mV at ss for about 50 ns, kicked
+          through vbn by the LNA's sink at enable
+        - about 0.02 %
+      * - vbn
+        - 3.8 mV low at ss, back within 0.5 mV in 30 ns
+        - through vbp_dac
+      * - LNA output, ib_lna, follower gate
+        - 4 to 6 mV over about 50 ns, the LNA's low-frequency loop
+        - through the servo only
+      * - vtrim
+        - within 0.8 mV
+        - within 0.03 %
+      * - vbp_load
+        - within 1 mV at 10 ns
+        -
+      * - pair sources
+        - within 3 mV at 15 ns and 1 mV at 50 ns
+        - through the gates
+
+   The LO over 15 to 30 ns lies +0.10 % (tt), -0.09 % (ss) and +0.04 % (ff)
+   from the final value of the start-up bench's 100 ns run, whose final
+   values come from its last 20 ns (``signoff sim signoff/astriq.toml
+   startup``). Against a 150 ns run the offset at tt is +0.13 %. The
+   start-up time is now 9.2 ns (tt), 12.0 ns (ss) and 7.5 ns (ff), against
+   2.1 to 2.7 ns before, because the LO runs 1 to 3 % low while the bypass
+   holds the gates; it stays within the specification's 20 ns.
+
+R2 and the LNA gain in the chain
+   The chain bench's lna_gain_db with R2 at about 2 kohm was 16.1, 17.1 and
+   13.7 dB at tt, ss and ff (CI run of commit c5fc8ab), and with the servo
+   it is 16.4, 17.3 and 13.9 dB (``signoff sim signoff/astriq.toml chain``
+   at each corner). lna_ac gives 16.46 dB at tt with R2 and 16.68 dB with
+   the servo on the same extracted core (``signoff sim ... lna_ac --corner
+   tt``), and S11 is -16.8, -11.5 and -18.6 dB at tt, ss and ff.
+
+Function figure after the change
+   ``make level`` (the extracted core, trimmed at tt to code 37) gives LO
+   shifts between the tone and quiet runs of +0.002, -0.012 and -0.118 MHz
+   at -66, -60 and -54 dBm, within the 0.25 MHz aim, and they now follow
+   the level (-0.30 MHz at -50 dBm, -3.1 MHz at -40 dBm). The scatter of
+   the landed design (-0.17 to +2.09 MHz) is gone with the stiff vtrim
+   and the settled bias.
+
+Tuning reach
+   vtune 0.3 to 1.5 V must cover the drift at the trimmed code with 3 % to
+   spare on each side at the twelve reach points. With three tuning units
+   the worst points were ss at 1.62 V and 85 C (1.25 % above 2.41 GHz at
+   vtune 1.5 V), ff at 1.62 V and 85 C (2.0 %) and ss at 1.98 V and -20 C
+   (2.9 % below at 0.3 V), from 30 ns runs read over 15 to 30 ns at codes
+   near the trim (*scratch*). Attempts:
+
+   - four tuning units: every point but ss, 1.62 V, 85 C reached 3 %, but
+     code 63 at ss gave 2.3966 GHz, below 2.41 GHz, so the trim range row
+     would fail at ss (*scratch*);
+   - four tuning units and three in trim3 (kept): code 63 at ss gives
+     2.4215 GHz (trim range margin 0.48 %), and the worst reach point is
+     ss, 1.62 V, 85 C at 1.86 % (``signoff sim signoff/astriq.toml reach``);
+   - that, with the tuning tap 33 mV higher: code 63 at ss fell to
+     2.3961 GHz (*scratch*).
+
+   At ss the LO at the trimmed code drifts from +2.7 % (1.98 V, -20 C) to
+   -4.9 % (1.62 V, 85 C), a span of 7.6 %, against a tuning range of about
+   16 %, and every unit of tuning capacitance that widens the range also
+   pulls code 63 at ss toward 2.41 GHz. The 3 % at that point needs a
+   smaller drift or more trim range at ss, and stays open in the pending
+   list. Drift and range at each point (``signoff sim
+   signoff/astriq.toml reach``):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Point
+        - Drift at vtune 0.9 V
+        - vtune 0.3 / 1.5 V (GHz)
+        - Margin
+      * - tt, 1.62 V, -20 C
+        - +0.55 %
+        - 2.2595 / 2.6310
+        - 6.24 %
+      * - tt, 1.98 V, -20 C
+        - +1.54 %
+        - 2.3021 / 2.6845
+        - 4.48 %
+      * - tt, 1.62 V, 85 C
+        - -2.70 %
+        - 2.1548 / 2.5237
+        - 4.72 %
+      * - tt, 1.98 V, 85 C
+        - -1.28 %
+        - 2.2016 / 2.5913
+        - 7.52 %
+      * - ss, 1.62 V, -20 C
+        - +2.09 %
+        - 2.2565 / 2.6710
+        - 6.37 %
+      * - ss, 1.98 V, -20 C
+        - +2.70 %
+        - 2.3036 / 2.7293
+        - 4.42 %
+      * - ss, 1.62 V, 85 C
+        - -4.86 %
+        - 2.0847 / 2.4548
+        - 1.86 %
+      * - ss, 1.98 V, 85 C
+        - -3.95 %
+        - 2.1333 / 2.5221
+        - 4.65 %
+      * - ff, 1.62 V, -20 C
+        - -0.14 %
+        - 2.2802 / 2.5730
+        - 5.38 %
+      * - ff, 1.98 V, -20 C
+        - +0.86 %
+        - 2.3151 / 2.6168
+        - 3.94 %
+      * - ff, 1.62 V, 85 C
+        - -2.31 %
+        - 2.1999 / 2.5001
+        - 3.74 %
+      * - ff, 1.98 V, 85 C
+        - -0.58 %
+        - 2.2447 / 2.5640
+        - 6.39 %
+
+Start-up under mismatch
+   ``make startup-mismatch`` runs the start-up bench at ss (1.62 V, -20 C)
+   over 20 fixed-seed mismatch samples (``tables/startup_mismatch.txt``).
+   Each sample trims for itself, to codes 41 to 55. The nominal point
+   settles in 12.0 ns with the 15 to 30 ns reading 0.15 % below its final
+   LO. Over the samples the start-up time is 11.3 to 41.2 ns, and samples
+   7, 12, 13 and 20 take 41.2, 35.0, 29.1 and 27.3 ns, beyond the
+   specification's 20 ns, which binds only the nominal point. Their 15 to
+   30 ns readings lie -1.5 to +1.1 % from the final LO, and every sample
+   ends in the designed sequence (cell I leads by 84.8 to 96.4 degrees).
+
+   Mechanism (150 ns runs of samples 7 and 20 with the bias and LNA nodes
+   saved, *scratch*): in power-down the LNA output sits on its hold
+   replica, a 1/36 copy of the CS stage and a 1/8 copy of the follower,
+   and in these samples the replica's own mismatch puts it 100 to 230 mV
+   from the output's running value (sample 7: 607 mV held, 380 mV at
+   130 ns and still falling; sample 20: 431 mV held, 526 mV at 130 ns).
+   The output then walks to its running value through the LNA's
+   low-frequency loop over more than 100 ns, at up to 4 mV/ns, and C2
+   passes that slope to rf_tail, where the servo's 1.2 mS leaves an error
+   of C2 times the slope over its transconductance: rf_tail sat 11 mV below
+   its final value at 15 ns in sample 7 and 2 mV above it in sample 20, and
+   the tail current and the LO follow. This is the mechanism of the landed
+   design's sample 2 as well, whose rf_tail started 32 mV low: R2 then
+   passed the same slope. The fix belongs to the LNA's hold (a replica that
+   matches the stage, with larger and longer devices, or no output hold
+   for the servo to absorb) and is open in the pending list.

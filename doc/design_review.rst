@@ -250,3 +250,73 @@ and the revised plan was read once more before the redesign.
      - Common-centroid pair and switches in the drawn core. No change of the
        coupling strength was tried in this revision.
      - quadrature bench, 20 fixed-seed samples.
+
+Findings on the drawn core and the corners
+------------------------------------------
+
+The corners-and-core revision was reviewed against its CI run on a clean
+clone, its netlists, the design notes, its start-up, chain and core logs,
+and further transients of the receiver with the extracted core. Findings V
+to Z were fixed or answered in the revision that followed. Finding U is
+also the subject of the gain work that comes next, and its covering test is
+already the chain bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U
+     - Conversion gain 8.73 dB at ff on the extracted core (12.17 dB at tt);
+       the switches never turn off, the tail carries 0.90 mA against the
+       1.4 mA of its comment, and R2 of 2 kohm sits across the LNA output.
+     - high
+     - R2 is replaced by a transconductor that senses rf_tail through
+       20 kohm and drives it from two drains, which raised the LNA gain in
+       the chain by 0.2 to 0.3 dB. The account of the core and its redraw
+       are the next step; the row stays in the pending list.
+     - chain bench at every corner (conversion_gain_db, lna_gain_db,
+       core_gain_db), lna_ac, and tail_loop for the servo's stability.
+   * - V
+     - Benches handed their trim to each other through build/trim_cache.
+     - high
+     - The cache is removed. Every bench that needs the code runs the trim
+       procedure at 1.8 V and 27 C of its own process.
+     - no cache in the tree; the trim, startup, reach and chain benches.
+   * - W
+     - The bank gates relaxed through 64 kohm in 71 to 128 ns, so the LO
+       over 15 to 30 ns sat 0.76 % below its final value at ss and the
+       start-up runs lasted 650 ns.
+     - high
+     - The tail servo holds rf_tail within 1 mV from 5 ns, vtrim has 10 pF,
+       and a one-shot in the core ties every bank gate to its tap for 6 to
+       10 ns after en. Readings start at 15 ns and the start-up run lasts
+       100 ns.
+     - startup bench (short_reading_offset_pct within 0.2 % at tt, ss and
+       ff), and the time-constant table in the design notes.
+   * - X
+     - The function figure held by one draw of a 2 MHz scatter through
+       vtrim.
+     - high
+     - vtrim stiff at the IF (10 pF) and a settled bias. The LO shift
+       between tone and quiet runs is now within 0.12 MHz at -66 to
+       -54 dBm and follows the level.
+     - chain bench (function) at every corner, and ``make level``.
+   * - Y
+     - The core bench fed vtrim through the first filter and loaded rf_tail
+       with the first LNA's output.
+     - medium
+     - The core bench injects its current into the trim DAC's own output
+       network and loads rf_tail with the project's LNA.
+     - core bench (``signoff/core.toml``).
+   * - Z
+     - Start-up under mismatch was never run.
+     - medium
+     - ``make startup-mismatch`` runs the start-up bench at ss over 20
+       fixed-seed samples; its results and the mechanism of the slow
+       samples are in the design notes.
+     - that recorded run (``tables/startup_mismatch.txt``).

@@ -76,6 +76,11 @@ def test_deck_nominal_after_header(point):
     assert ".temp" not in deck(point, Run("corner"))
 
 
+def test_deck_guesses_the_one_shot_outputs(point):
+    guess = [line for line in deck(point, Run("guess")).splitlines() if line.startswith(".nodeset")]
+    assert guess == [".nodeset v(xdut.xcore.pulse)=0 v(xdut.xcore.bypass)=0 v(xdut.xcore.bypass_n)={vdd}"]
+
+
 def test_deck_rf_source(point):
     text = deck(point, Run("rf", rf_hz=2.45e9, rf_volts=4e-3))
     assert "sin(0 0.004 2450000000.0)" in text

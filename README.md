@@ -10,7 +10,7 @@ The LO is trimmed on capacitance. The trim DAC makes vtrim, which sets three MOS
  rf_in --Cin-- LNA --C2--+-----+------------------------------+
   pad         (CS, CD,   | rf_tail      QVCO-mixer core        |-- RC -- PMOS SF --> if_ip, if_in
  200 fF        Rfb)      |   cell I <== AC coupling ==> cell Q |-- RC -- PMOS SF --> if_qp, if_qn
-                         R2           IF taken at the pair sources
+                       servo          IF taken at the pair sources
  iref --> bias ----------+-- tail reference <-- trim DAC (6 bit, PMOS) <-- trim[5:0]
  en   --> branch switches in the LNA, core and buffers
 ```
@@ -20,9 +20,9 @@ The LO is trimmed on capacitance. The trim DAC makes vtrim, which sets three MOS
 | Block | File | Content |
 |---|---|---|
 | LNA | `circuits/lna.spice` | cascoded CS stage with a res_high_po load, CD follower feeding back through a MIM and Rfb, input DC block, C2 to rf_tail, a held replica for power-down |
-| QVCO-mixer core | `circuits/qvco_core.spice` | two relaxation cells with PMOS headers, MIM timing capacitors, AC-coupled PMOS-load coupling, trim and tuning MOSCap banks, source hold replica; drawn by `tools/core_layout.py` |
-| Trim DAC | `circuits/trim_dac.spice` | 6-bit binary-weighted PMOS current DAC, one kit device per bit, unit 1.25 uA |
-| Bias | `circuits/bias.spice` | iref mirror, DAC master, tail reference with C1 and R2, LNA reference, PMOS load bias, MOSCap bias |
+| QVCO-mixer core | `circuits/qvco_core.spice` | two relaxation cells with PMOS headers, MIM timing capacitors, AC-coupled PMOS-load coupling, trim and tuning MOSCap banks, source hold replica, a one-shot on en that ties each bank gate to its bias tap while the amplitude builds; drawn by `tools/core_layout.py` |
+| Trim DAC | `circuits/trim_dac.spice` | 6-bit binary-weighted PMOS current DAC, one kit device per bit, unit 1.25 uA, 10 pF filter on vtrim |
+| Bias | `circuits/bias.spice` | iref mirror, DAC master, tail reference with C1 and a servo that holds rf_tail on it, LNA reference, PMOS load bias, MOSCap bias |
 | IF buffer | `circuits/if_buffer.spice` | res_high_po and MIM low-pass, PMOS source follower with its source and enable switch |
 | Top level | `circuits/astriq_rx.spice` | connections only |
 
@@ -65,7 +65,8 @@ The project needs the sign-off command `signoff`, which judges the design agains
 | `make tables` | rebuilds the gm/ID tables and the core-alone LO table in `tables/` from ngspice sweeps |
 | `make layout` | draws the core's GDS under `build/gds/` |
 | `make extracted` | extracts the core with `signoff extract` and writes the netlist that the receiver's benches simulate, with each bank's parallel varactors as one instance (`tools/merge_varactors.py`) |
-| `make level` | records gain and LO pull against input level at tt |
+| `make level` | trims at tt and records gain and LO pull against input level on the extracted core (`tables/level_sweep.csv`) |
+| `make startup-mismatch` | runs the start-up bench at ss over 20 fixed-seed mismatch samples (`tables/startup_mismatch.txt`) |
 
 `.ci/run` calls `make test`.
 
