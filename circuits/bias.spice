@@ -28,13 +28,13 @@ xmtail tail_ref tail_ref vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.72
 xc1 tail_ref vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * TAIL SERVO
-* rf_tail takes its DC from tail_ref through this transconductor instead of a resistor. Its
-* output is two drains, and it senses rf_tail through a low-pass, so that it does not load the
-* LNA at the RF (sensing rf_tail directly, its mirrors still passed about 1 mS at 2.41 GHz and
-* took 0.5 dB of LNA gain). Its 1.2 mS on the 2.2 pF of C2 and the tail gates takes up the
-* enable kick of the tail devices and the LNA's slow settling behind C2 within a few ns, which
-* a 10 kohm resistor passed on for tens of ns (design notes, tail servo). The output is the
-* difference of the two drain currents, so the tail current sets no offset.
+* rf_tail takes its DC from tail_ref through this transconductor instead of a resistor. Its output
+* is two drains, and it senses rf_tail through a low-pass, so that it does not load the LNA at the
+* RF (sensing rf_tail directly, its mirrors still passed about 1 mS at 2.41 GHz and took 0.5 dB of
+* LNA gain). Its 1.2 mS on the 2.2 pF of C2 and the tail gates takes up the enable kick of the
+* tail devices and the LNA's slow settling behind C2 within a few ns, which a 10 kohm resistor
+* passed on for tens of ns (design notes, tail servo in place of R2). The output is the difference
+* of the two drain currents, so the tail current sets no offset.
 xsv_r rf_tail sv_sense vss sky130_fd_pr__res_high_po w=0.35 l=20 $ about 20 kohm, with the sensing gate a pole near 300 MHz
 xsv_a sv_pa tail_ref sv_tail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.74 $ 50 uA each, weak inversion
 xsv_b sv_pb sv_sense sv_tail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.74

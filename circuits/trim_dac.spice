@@ -53,8 +53,8 @@ xcs5 i_dac vbp_dac src5 vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 nf=32 ad=9.28 a
 xrtrim i_dac vss vss sky130_fd_pr__res_high_po w=0.35 l=16
 * about 10 kohm and 10 pF, a pole near 0.6 MHz. The trim wells couple about 2 pF of varactor from
 * the bank gates to vtrim, and with 1.3 pF here the enable kick held vtrim 3 to 4 mV high for
-* 30 ns, 0.13 % of LO at tt (design notes, enable settling). The larger capacitor keeps it within
-* 0.5 mV and holds vtrim stiff at the IF.
+* 30 ns, 0.13 % of LO at tt (design notes, settling within 20 ns of enable). The larger capacitor
+* keeps it within 0.8 mV and holds vtrim stiff at the IF.
 xrfilter i_dac vtrim vss sky130_fd_pr__res_high_po w=0.35 l=10
 xcfilter vtrim vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 

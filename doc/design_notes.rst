@@ -1171,19 +1171,19 @@ Bias time constants after the change
         - within 3 mV at 15 ns and 1 mV at 50 ns
         - through the gates
 
-   The LO over 15 to 30 ns lies +0.10 % (tt), -0.09 % (ss) and +0.04 % (ff)
+   The LO over 15 to 30 ns lies +0.10 % (tt), -0.15 % (ss) and +0.04 % (ff)
    from the final value of the start-up bench's 100 ns run, whose final
-   values come from its last 20 ns (``signoff sim signoff/astriq.toml
-   startup``). Against a 150 ns run the offset at tt is +0.13 %. The
-   start-up time is now 9.2 ns (tt), 12.0 ns (ss) and 7.5 ns (ff), against
+   values come from its last 20 ns (startup bench, CI run of commit
+   bb35390). Against a 150 ns run the offset at tt is +0.13 %. The
+   start-up time is now 9.2 ns (tt), 12.0 ns (ss) and 7.5 ns (ff) (the same
+   run), against
    2.1 to 2.7 ns before, because the LO runs 1 to 3 % low while the bypass
    holds the gates; it stays within the specification's 20 ns.
 
 R2 and the LNA gain in the chain
    The chain bench's lna_gain_db with R2 at about 2 kohm was 16.1, 17.1 and
    13.7 dB at tt, ss and ff (CI run of commit c5fc8ab), and with the servo
-   it is 16.4, 17.3 and 13.9 dB (``signoff sim signoff/astriq.toml chain``
-   at each corner). lna_ac gives 16.46 dB at tt with R2 and 16.68 dB with
+   it is 16.36, 17.28 and 13.95 dB (CI run of commit bb35390). lna_ac gives 16.46 dB at tt with R2 and 16.68 dB with
    the servo on the same extracted core (``signoff sim ... lna_ac --corner
    tt``), and S11 is -16.8, -11.5 and -18.6 dB at tt, ss and ff.
 
@@ -1207,8 +1207,8 @@ Tuning reach
      code 63 at ss gave 2.3966 GHz, below 2.41 GHz, so the trim range row
      would fail at ss (*scratch*);
    - four tuning units and three in trim3 (kept): code 63 at ss gives
-     2.4215 GHz (trim range margin 0.48 %), and the worst reach point is
-     ss, 1.62 V, 85 C at 1.86 % (``signoff sim signoff/astriq.toml reach``);
+     2.4212 GHz (trim range margin 0.47 %), and the worst reach point is
+     ss, 1.62 V, 85 C at 1.86 % (CI run of commit bb35390);
    - that, with the tuning tap 33 mV higher: code 63 at ss fell to
      2.3961 GHz (*scratch*).
 
@@ -1217,8 +1217,9 @@ Tuning reach
    16 %, and every unit of tuning capacitance that widens the range also
    pulls code 63 at ss toward 2.41 GHz. The 3 % at that point needs a
    smaller drift or more trim range at ss, and stays open in the pending
-   list. Drift and range at each point (``signoff sim
-   signoff/astriq.toml reach``):
+   list. Drift and range at each point (reach bench, ``signoff sim
+   signoff/astriq.toml reach`` on the commit before bb35390, whose margins
+   the CI run of bb35390 repeated to the last digit):
 
    .. list-table::
       :header-rows: 1
@@ -1303,3 +1304,13 @@ Start-up under mismatch
    passed the same slope. The fix belongs to the LNA's hold (a replica that
    matches the stage, with larger and longer devices, or no output hold
    for the servo to absorb) and is open in the pending list.
+
+Simulation time after the change
+   The CI run of commit bb35390 on a clean clone took 22.4 minutes on
+   8 cores (155 minutes of CPU time), with 1194 s in the receiver's spec
+   check and 122 s in the core's, against 25.5 minutes for commit c5fc8ab
+   with the trim shared through a cache. Every bench now trims for itself,
+   and the shorter runs pay for it: 30 ns for each trim, tuning and reach
+   run instead of 60 ns, 70 ns for the chain's runs instead of 100 ns and
+   100 ns for the start-up run instead of 450 to 650 ns. With the
+   one-shot's starting guess 3 transients needed a second solver try.

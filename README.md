@@ -2,7 +2,7 @@
 
 ASTRIQ is an inductorless 2.41 GHz receiver front end for SKY130, delivered as a hard macro with production frequency trim. A 50 ohm RF input is amplified by a shunt-shunt feedback LNA and down-converted to a 40 MHz low IF by a quadrature RC relaxation VCO whose two cells are also single-balanced mixers. The LO is trimmed in production by a 6-bit PMOS current DAC and tuned in operation by MOSCaps. The macro runs from 1.62 to 1.98 V and -20 to 85 C.
 
-The LO is trimmed on capacitance. The trim DAC makes vtrim, which sets three MOSCap trim sub-banks on each pair source, and the tail current is fixed. The core is drawn by `tools/core_layout.py`, and every receiver bench simulates its extracted netlist, with each MOSCap bank's parallel varactor units as one instance of the kit's device with m (design notes, simulation time). On the extracted core the trim reaches 2.41 GHz within 1 % at tt, ss and ff and vtune holds it over supply and temperature at all 12 points, but the conversion gain misses 12 dB at ff, because the drawn core's wiring softens the cell's switching. Every open item, with its reason, is in `signoff/pending`.
+The LO is trimmed on capacitance. The trim DAC makes vtrim, which sets three MOSCap trim sub-banks on each pair source, and the tail current is fixed. The core is drawn by `tools/core_layout.py`, and every receiver bench simulates its extracted netlist, with each MOSCap bank's parallel varactor units as one instance of the kit's device with m (design notes, simulation time). On the extracted core the trim reaches 2.41 GHz within 1 % at tt, ss and ff and vtune holds it over supply and temperature at all 12 points, and every bias node settles within 20 ns of enable, but the conversion gain misses 12 dB at ff, because the drawn core's cells switch softly at 2.41 GHz. Every open item, with its reason, is in `signoff/pending`.
 
 ```
                           vtune (10 kohm)
@@ -28,31 +28,34 @@ The LO is trimmed on capacitance. The trim DAC makes vtrim, which sets three MOS
 
 ## Results
 
-The figures below are from the CI run of commit c5fc8ab on a clean clone (`.ci/run`, 2026-12-24), and the CI run of commit 185424e gave the same values in every row, with the extracted core in the receiver and the LNA, bias, DAC and IF buffers from their schematics. Each process corner runs at its own supply and temperature (tt 1.8 V and 27 C, ss 1.62 V and -20 C, ff 1.98 V and 85 C), the trim rows at 1.8 V and 27 C, and the tuning reach at the four supply and temperature extremes of each process. Power and IF purity are rows at tt only. The full table is written by `signoff run` to `build/signoff/astriq/spec/table.md`.
+The figures below are from the CI run of commit bb35390 on a clean clone (`.ci/run`, 2026-12-24), with the extracted core in the receiver and the LNA, bias, DAC and IF buffers from their schematics. Each process corner runs at its own supply and temperature (tt 1.8 V and 27 C, ss 1.62 V and -20 C, ff 1.98 V and 85 C), the trim rows at 1.8 V and 27 C, and the tuning reach at the four supply and temperature extremes of each process. Power and IF purity are rows at tt only. The full table is written by `signoff run` to `build/signoff/astriq/spec/table.md`.
 
 | Figure | Specification | tt | ss | ff | From |
 |---|---|---|---|---|---|
-| Conversion gain (dB) | at least 12 | 12.2 | 13 | 8.73 | extracted core |
-| I/Q phase error (deg) | 4 or less | 2.61 | 2.13 | 2.62 | extracted core |
+| Conversion gain (dB) | at least 12 | 12.56 | 13.35 | 9.12 | extracted core |
+| I/Q phase error (deg) | 4 or less | 2.42 | 2.52 | 2.60 | extracted core |
 | IF purity (dB) | at least 25 | 37.3 |  |  | extracted core |
-| IF frequency error (MHz) | 0.5 or less | 0.256 | 0.183 | 0.308 | extracted core |
-| Start-up (ns) | 20 or less | 2.63 | 2.67 | 2.14 | extracted core |
-| Sequence error (deg) | 45 or less | 2.62 | 2.85 | 2.28 | extracted core |
-| Supply power (mW) | 18 or less | 15.9 |  |  | extracted core |
-| Trim error at 1.8 V, 27 C (%) | 1 or less | 0.552 | 0.698 | 0.196 | extracted core |
-| Trim range margin (%) | at least 0 | 15 | 2.5 | 16.9 | extracted core |
-| Tuning reach margin, worst point (%) | at least 0 | 2.08 | 1.16 | 1.65 | extracted core |
-| LNA S11 (dB) | -8 or better | -18.6 | -12.5 | -17.9 | schematic |
-| LNA noise figure (dB) | 7 or less | 5.16 | 4.13 | 6.47 | schematic |
-| LNA loop phase margin (deg) | at least 45 | 80.7 | 73.2 | 97.6 | schematic |
-| LNA settling (ns) | 20 or less | 1.17 | 3.23 | 10.5 | schematic |
-| LNA gain in the chain (dB) | | 16.1 | 17.1 | 13.7 | schematic LNA, extracted core load |
-| Core gain (dB) | | -3.39 | -3.32 | -4.5 | extracted core |
-| IF buffer gain (dB) | | -0.486 | -0.644 | -0.363 | schematic |
-| Codes 0 and 63 (GHz) | | 1.752 to 2.772 | 1.607 to 2.470 | 2.003 to 3.224 | extracted core |
-| Start-up run's LO over 15 to 30 ns against its final LO (%) | | -0.14 | -0.76 | -0.03 | extracted core |
+| IF frequency error (MHz) | 0.5 or less | 0.129 | 0.317 | 0.079 | extracted core |
+| Start-up (ns) | 20 or less | 9.22 | 11.97 | 7.55 | extracted core |
+| Sequence error (deg) | 45 or less | 2.75 | 3.01 | 2.41 | extracted core |
+| Supply power (mW) | 18 or less | 16.2 |  |  | extracted core |
+| Trim error at 1.8 V, 27 C (%) | 1 or less | 0.073 | 0.405 | 0.010 | extracted core |
+| Trim range margin (%) | at least 0 | 12.6 | 0.47 | 15.9 | extracted core |
+| Tuning reach margin, worst point (%) | at least 0 | 4.48 | 1.86 | 3.74 | extracted core |
+| LNA S11 (dB) | -8 or better | -16.8 | -11.5 | -18.6 | schematic |
+| LNA noise figure (dB) | 7 or less | 5.17 | 4.14 | 6.49 | schematic |
+| LNA loop phase margin (deg) | at least 45 | 77.8 | 70.7 | 94.4 | schematic |
+| LNA settling (ns) | 20 or less | 1.37 | 3.27 | 10.4 | schematic |
+| Tail servo phase margin (deg) | at least 45 (project row) | 67.0 | 65.5 | 70.8 | schematic |
+| LNA gain in the chain (dB) | | 16.36 | 17.28 | 13.95 | schematic LNA, extracted core load |
+| Core gain (dB) | | -3.25 | -3.22 | -4.39 | extracted core |
+| IF buffer gain (dB) | | -0.50 | -0.64 | -0.39 | schematic |
+| Codes 0 and 63 (GHz) | | 1.773 to 2.714 | 1.629 to 2.421 | 2.026 to 3.160 | extracted core |
+| Start-up run's LO over 15 to 30 ns against its final LO (%) | | +0.10 | -0.15 | +0.04 | extracted core |
 
-The 20 fixed-seed mismatch samples of the quadrature bench are a stretch row. All 20 gave a value in that run, from -8.9 to +18.2 degrees, which is -17.1 to +21.9 degrees at 3 sigma against 5 degrees. Cell I led cell Q by 85 to 101 degrees in every sample, so none flipped the sequence. The varactor units of a bank share one mismatch draw in the simulated netlist, which overstates the banks' part of that figure.
+The drawn core alone (`signoff/core.toml`, the same run) gives an I/Q phase error of 2.54, 3.05 and 2.84 degrees at tt, ss and ff near 2.41 GHz, with LVS matched and DRC open only on Magic's licon.16 tool row. The core is 18911 um2.
+
+The 20 fixed-seed mismatch samples of the quadrature bench are a stretch row. All 20 gave a value in that run, from -5.9 to +11.6 degrees, which is -11.8 to +15.0 degrees at 3 sigma against 5 degrees. Cell I led cell Q by 82 to 101 degrees in every sample, so none flipped the sequence. The varactor units of a bank share one mismatch draw in the simulated netlist, which overstates the banks' part of that figure. Start-up under mismatch at ss is recorded by `make startup-mismatch` (design notes): 4 of 20 samples settle in 27 to 41 ns.
 
 ## Tools and commands
 
@@ -84,7 +87,7 @@ The project needs the sign-off command `signoff`, which judges the design agains
 
 ## Simulation cost
 
-The receiver benches run the whole receiver with the extracted core. The start-up benches run 450 to 650 ns, five times the slowest bias time constant that enable disturbs (design notes). The kit's varactor model took most of each transient's time, so the receiver's configuration simulates Magic's netlist of the core with each bank's parallel varactor units as one instance with m, which halved the time (design notes, simulation time). The CI run of commit c5fc8ab took 25.5 minutes on 8 cores (140 minutes of CPU time) and ended in SIGNOFF OPEN on both configurations. Its receiver spec check took 1400 s and the core's 106 s, where the CI runs of commits be2afc0 and 78bffff had taken 50.5 and 44.2 minutes. In that run 9 transients failed at the operating point or on the first time step and ran again with other solver settings, 2 of them twice (design notes, varactor divergence). The CI run of commit 185424e gave the same value in every row, in 26.6 minutes (receiver spec check 1463 s, core 111 s).
+The receiver benches run the whole receiver with the extracted core, and every bench that needs the trimmed code trims for itself, with nothing shared between benches. Every bias node that enable disturbs is within its share of 0.2 % of LO by 15 ns, so the trim, tuning and reach runs last 30 ns, the chain's runs 70 ns and the start-up run 100 ns (design notes, settling within 20 ns of enable). The receiver's configuration simulates Magic's netlist of the core with each bank's parallel varactor units as one instance with m (design notes, simulation time). The CI run of commit bb35390 took 22.4 minutes on 8 cores (155 minutes of CPU time) and ended in SIGNOFF OPEN on both configurations; its receiver spec check took 1194 s and the core's 122 s. In that run 3 transients failed at the operating point or on the first time step and ran again once with other solver settings.
 
 ## Documents
 
