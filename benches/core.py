@@ -85,7 +85,8 @@ def deck(point, current):
     return DECK.format(header=point.header, netlist=point.netlist, circuits=ROOT / "circuits", current=current,
                        current_ua=current * 1e6, iref=IREF, rf_ohm=RF_SOURCE_OHM, pad_farad=PAD_FARAD, vtune=VTUNE_MID,
                        vtune_ohm=VTUNE_SOURCE_OHM, en_edge=EN_EDGE, en_top=EN_EDGE + EDGE, pin_ohm=PIN_SOURCE_OHM,
-                       load_farad=IF_LOAD_FARAD, solver=SOLVER_LINE, nodeset=one_shot_nodeset("xcore."), saves=" ".join(SAVES), stop=SHORT_STOP)
+                       load_farad=IF_LOAD_FARAD, solver=SOLVER_LINE, nodeset=one_shot_nodeset("xcore."),
+                       saves=" ".join(SAVES), stop=SHORT_STOP)
 
 
 def reading(record):
