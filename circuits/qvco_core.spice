@@ -26,8 +26,8 @@ xml_ip lo_ip load_ip rail_i rail_i sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=4 a
 xml_in lo_in load_in rail_i rail_i sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74
 xm1_i lo_ip lo_in if_ip vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=8 ad=2.9 as=3.62 pd=2.32 ps=7.9 $ 0.7 mA balanced, gm/ID 10, gm RL about 4
 xm2_i lo_in lo_ip if_in vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=8 ad=2.9 as=3.62 pd=2.32 ps=7.9
-xs1_i if_ip lo_ip tail_i vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=4 ad=1.45 as=2.175 pd=1.16 ps=6.74 $ each switch on its own side, driven by its own drain. Half the pair's width, because wider switches lose gain
-xs2_i if_in lo_in tail_i vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=4 ad=1.45 as=2.175 pd=1.16 ps=6.74
+xs1_i if_ip lo_ip tail_i vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=2.175 pd=1.16 ps=6.74 $ each switch on its own side, driven by its own drain. Half the pair's width, because wider switches lose gain
+xs2_i if_in lo_in tail_i vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=2.175 pd=1.16 ps=6.74
 xmt_i tail_i rf_tail foot_i vss sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=20 ad=7.25 as=7.97 pd=5.8 ps=11.4 $ 10:1 mirror of the tail reference and the RF transconductor, 1.4 mA, gm about 14 mS
 xmen_i foot_i en vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=10 ad=4.35 as=5.22 pd=2.9 ps=9.48 $ about 15 mV at 1.4 mA
 xct_i if_ip if_in sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 50 fF. The MOSCap banks give most of the timing capacitance
@@ -42,8 +42,8 @@ xml_qp lo_qp load_qp rail_q rail_q sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=4 a
 xml_qn lo_qn load_qn rail_q rail_q sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74
 xm1_q lo_qp lo_qn if_qp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=8 ad=2.9 as=3.62 pd=2.32 ps=7.9
 xm2_q lo_qn lo_qp if_qn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=8 ad=2.9 as=3.62 pd=2.32 ps=7.9
-xs1_q if_qp lo_qp tail_q vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=4 ad=1.45 as=2.175 pd=1.16 ps=6.74
-xs2_q if_qn lo_qn tail_q vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=4 ad=1.45 as=2.175 pd=1.16 ps=6.74
+xs1_q if_qp lo_qp tail_q vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=2.175 pd=1.16 ps=6.74
+xs2_q if_qn lo_qn tail_q vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=2.175 pd=1.16 ps=6.74
 xmt_q tail_q rf_tail foot_q vss sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=20 ad=7.25 as=7.97 pd=5.8 ps=11.4
 xmen_q foot_q en vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=10 ad=4.35 as=5.22 pd=2.9 ps=9.48
 xct_q if_qp if_qn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -209,7 +209,7 @@ xrwell_trim vtrim wtrim vss sky130_fd_pr__res_high_po w=0.35 l=5
 xrep_head rep_rail vss vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrep_load rep_rail rep_drain vss sky130_fd_pr__res_high_po w=0.35 l=1.25 $ trimmed on the extracted core so that hold lands near the running source average at tt, ss and ff
 xrep_pair rep_drain rep_drain hold vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrep_switch hold rep_drain rep_tail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrep_switch hold rep_drain rep_tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrep_source rep_tail rf_tail vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xchold hold vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
