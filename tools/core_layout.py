@@ -218,7 +218,7 @@ def via_stack(dev, x, y, low, high, pads=None):
 
 # MOS ROW
 
-def mos_row(name, model, w, l, islands, bars, tap_net, span=0.0, straps=None, combs=None):
+def mos_row(name, model, w, l, islands, bars, tap_net, span=0.0, straps=None, combs=None, lvt_islands=None):
     """A row of fingers with a dummy and a tap column at each end.
 
     A dummy has its gate and both stripes on the tap net, so LVS drops it as shorted.
@@ -230,6 +230,7 @@ def mos_row(name, model, w, l, islands, bars, tap_net, span=0.0, straps=None, co
     has its own track.
     combs: net -> "top" or "bottom", a source or drain net whose stripes run on met1 straight
     into that net's gate bar, for a cross-coupled pair; such a net needs no strap.
+    lvt_islands: indices of the islands that take lvtn in a row of regular devices.
     """
     dev = Device(name)
     pmos = model.startswith("pfet")
@@ -241,7 +242,7 @@ def mos_row(name, model, w, l, islands, bars, tap_net, span=0.0, straps=None, co
     ylo, yhi = -BAR_GAP - BAR - ROW_GAP / 2, w + BAR_GAP + BAR + ROW_GAP / 2
 
     # stripes and gates
-    stripes, gates = [], []   # (x, net, is_dummy) each
+    stripes, gates, spans = [], [], []   # (x, net, is_dummy) each, island extents
     x = TAP + DIFF_GAP + extra
     groups = [(dummy, True), *((island, False) for island in islands), (dummy, True)]
     for index, (island, is_dummy) in enumerate(groups):
@@ -254,6 +255,7 @@ def mos_row(name, model, w, l, islands, bars, tap_net, span=0.0, straps=None, co
                 gates.append((x, net, is_dummy))
                 x += l
         dev.box("diff", start, 0, x, w)
+        spans.append((start, x))
         x += DIFF_GAP if index < len(groups) - 1 else 0
     x += DIFF_GAP + extra
     taps = [(0.0, TAP), (x, x + TAP)]
@@ -395,6 +397,9 @@ def mos_row(name, model, w, l, islands, bars, tap_net, span=0.0, straps=None, co
     dev.box(well, split[1] + extra, ylo - 0.125, width + 0.125, yhi + 0.125)
     if lvt:
         dev.box("lvtn", gates[0][0] - 0.18, -0.18, gates[-1][0] + l + 0.18, w + 0.18)
+    for index in lvt_islands or []:
+        start, end = spans[index + 1]
+        dev.box("lvtn", start + STRIPE - 0.18, -0.18, end - STRIPE + 0.18, w + 0.18)
     if pmos:
         dev.box("nwell", -0.18, ylo - 0.18, width + 0.18, yhi + 0.18)
     dev.rows = (ylo, yhi)
@@ -460,14 +465,18 @@ def resistor(name, w, l, segments=1, ends=("a", "b"), links="met1"):
 
 # MIM CAPACITOR
 
-def mim(name, side, top="top", bottom="bottom", inset=0.1):
+def mim(name, side, top="top", bottom="bottom", inset=0.1, strip=None):
     """cap_mim_m3_1 with capm at (0, 0)-(side, side); met3 reaches 0.2 beyond it and met4
-    stays inset inside it."""
+    stays inset inside it, or with strip, only a 0.5 um met4 strip crosses it at y = strip."""
     dev = Device(name)
     dev.box("capm", 0, 0, side, side)
     dev.pin(bottom, "met3", dev.box("met3", -0.2, -0.2, side + 0.2, side + 0.2))
-    dev.cuts("via3", inset + 0.1, inset + 0.1, side - inset - 0.1, side - inset - 0.1, 0.2, 0.4)
-    dev.pin(top, "met4", dev.box("met4", inset, inset, side - inset, side - inset))
+    if strip is None:
+        dev.cuts("via3", inset + 0.1, inset + 0.1, side - inset - 0.1, side - inset - 0.1, 0.2, 0.4)
+        dev.pin(top, "met4", dev.box("met4", inset, inset, side - inset, side - inset))
+    else:
+        dev.cuts("via3", inset + 0.1, strip - 0.1, side - inset - 0.1, strip + 0.1, 0.2, 0.4)
+        dev.pin(top, "met4", dev.box("met4", inset, strip - 0.25, side - inset, strip + 0.25))
     dev.width = side
     return dev
 
@@ -630,7 +639,7 @@ AXIS = 23.0            # cell axes at -AXIS (I) and +AXIS (Q), one bank column p
 COLUMN = 23.0          # bank column pitch, 3 um between MIMs
 ROW = 22.6             # bank row pitch, with the row lines in the 2.6 um between MIMs
 SPINE = {"lo": 0.8, "src": 2.2, "gate": 2.2, "rail": 3.6}   # m3 spines from a cell axis
-TRACK = 2.2            # load channel pitch, wide to keep the load nets apart
+TRACK = 3.0            # load channel pitch, wide to keep the load nets apart
 LINE = 0.8             # lines above and below the cells
 MIM_INSET = 0.6        # coupling MIM met4 inset; Magic counts met4 over the plate as lo to load
 LOW_LINES = ["rf_tail", "en", "vss", "vbp_load", "en_n", "hold"]
@@ -746,7 +755,7 @@ def draw_cell(top, devices, cell, axis, sign, lines):
     # LOAD CHANNEL
     tracks = [pmos_y + pmos.rows[1] + 1.6 + k * TRACK for k in range(len(CHANNEL))]
     info["tracks"] = tracks
-    rail_y = tracks[-1] + 0.8
+    rail_y = tracks[-1] + 1.6
 
     # LOAD RESISTORS
     rl_device = devices[f"rl_{half[-1]}"]
@@ -788,7 +797,7 @@ def draw_cell(top, devices, cell, axis, sign, lines):
         cc = next(name for name, device in devices.items()
                   if device["model"] == "cap_mim_m3_1" and device["nets"][0] == lo[s])
         size = devices[cc]["w"]
-        plate = mim(f"{cc}_mim", size, inset=MIM_INSET)
+        plate = mim(f"{cc}_mim", size, inset=MIM_INSET, strip=lo_y - (cap_top - size))
         frame.put(plate, cap_in if s > 0 else -cap_in - size, cap_top - size, mirrored=s > 0)
         lo_x = s * SPINE["lo"]
         frame.stack(lo_x, lo_y, "met3", "met4")
@@ -879,14 +888,16 @@ def draw_centre(top, devices, lines, high, top_y):
 
     # NMOS COLUMN
     # The replica pair is drawn as fingers of the switch's width, with its diode drain combed
-    # into the gate bar.
+    # into the gate bar. The pair and the switch stand on separate diffusions, so that lvtn
+    # covers the pair alone.
     rep_source, rep_pair, rep_switch, invn = (devices[name] for name in ("rep_source", "rep_pair", "rep_switch", "invn"))
     if rep_pair["w"] != 2 * rep_switch["w"]:
         raise ValueError("the replica pair must be twice as wide as its switch")
     rows = [
         ("rep_source", rep_source, [fingers(*rep_source["nets"][:3], 1)], {"rf_tail": "bottom"}, {}),
-        ("rep_pair", rep_switch, [["hold", "rep_drain", "rep_drain", "rep_drain", "hold", "rep_drain", "rep_tail"]],
-         {"rep_drain": "bottom"}, dict(straps=["hold", "rep_tail"], combs={"rep_drain": "bottom"})),
+        ("rep_pair", rep_switch, [["hold", "rep_drain", "rep_drain", "rep_drain", "hold"], ["hold", "rep_drain", "rep_tail"]],
+         {"rep_drain": "bottom"}, dict(straps=["hold", "rep_tail"], combs={"rep_drain": "bottom"},
+                                       lvt_islands=[0] if MOS["rep_pair"][0].endswith("_lvt") else [])),
         ("invn", invn, [fingers(*invn["nets"][:3], invn["nf"])], {"en": "bottom"}, {}),
     ]
     span = max(row_of("probe", *row[1:4], "vss", **row[4]).width for row in rows) + 0.2
@@ -1281,7 +1292,7 @@ def draw_core():
     for net, y in zip(CHANNEL, first["tracks"]):
         middle = (max(ends[net]) + min(ends[net])) / 2
         x0 = min(max(middle - length / 2, -reach), reach - length)
-        tracks[net] = hwire(top, "met2", x0, x0 + length, y, 0.3)
+        tracks[net] = hwire(top, "met2", x0, x0 + length, y, 0.2)
     ceiling = first["tracks"][-1] + 0.25
     for cell in info.values():
         for net, x in cell["risers"]:
