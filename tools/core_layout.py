@@ -218,7 +218,23 @@ def via_stack(dev, x, y, low, high, pads=None):
 
 # MOS ROW
 
-def mos_row(name, model, w, l, islands, bars, tap_net, span=0.0, straps=None, combs=None, lvt_islands=None):
+def bar_metal(dev, net, xa, xb, y0, y1, lean):
+    """met1 along a bar and met2 over it, or with lean, met2 only at its two ends; a lean bar
+    is pinned on met1 and takes its spines from there."""
+    dev.box("met1", xa, y0 + 0.02, xb, y1 - 0.02)
+    ends = [(xa, xb)] if not lean or xb - xa < 1.6 else [(xa, xa + 0.6), (xb - 0.6, xb)]
+    for end_a, end_b in ends:
+        for x in spread(end_a + 0.085, end_b - 0.085, 0.15, 0.32):
+            dev.box("via1", x, y0 + 0.09, x + 0.15, y0 + 0.24)
+        box = dev.box("met2", end_a, y0 + 0.025, end_b, y1 - 0.025)
+    if len(ends) == 1:
+        dev.pin(net, "met2", box)
+    else:
+        dev.pin(net, "bar", (snap(xa), snap(y0 + 0.02), snap(xb), snap(y1 - 0.02)))
+
+
+def mos_row(name, model, w, l, islands, bars, tap_net, span=0.0, straps=None, combs=None, lvt_islands=None,
+            lean=False):
     """A row of fingers with a dummy and a tap column at each end.
 
     A dummy has its gate and both stripes on the tap net, so LVS drops it as shorted.
@@ -231,6 +247,7 @@ def mos_row(name, model, w, l, islands, bars, tap_net, span=0.0, straps=None, co
     combs: net -> "top" or "bottom", a source or drain net whose stripes run on met1 straight
     into that net's gate bar, for a cross-coupled pair; such a net needs no strap.
     lvt_islands: indices of the islands that take lvtn in a row of regular devices.
+    lean: gate and comb bars carry met2 at their ends only, to keep the fast nets light.
     """
     dev = Device(name)
     pmos = model.startswith("pfet")
@@ -340,10 +357,7 @@ def mos_row(name, model, w, l, islands, bars, tap_net, span=0.0, straps=None, co
         dev.box("li", xa, y0, xb, y1)
         for x in spread(xa + 0.05, xb - 0.05, 0.17, 0.36):
             dev.box("mcon", x, y0 + 0.08, x + 0.17, y0 + 0.25)
-        dev.box("met1", xa, y0 + 0.02, xb, y1 - 0.02)
-        for x in spread(xa + 0.085, xb - 0.085, 0.15, 0.32):
-            dev.box("via1", x, y0 + 0.09, x + 0.15, y0 + 0.24)
-        dev.pin(net, "met2", dev.box("met2", xa, y0 + 0.025, xb, y1 - 0.025))
+        bar_metal(dev, net, xa, xb, y0, y1, lean)
 
     # comb bars of nets with no gate on that side, on li and metal only
     for net, side in (combs or {}).items():
@@ -357,10 +371,7 @@ def mos_row(name, model, w, l, islands, bars, tap_net, span=0.0, straps=None, co
         dev.box("li", xa, y0, xb, y1)
         for x in spread(xa + 0.05, xb - 0.05, 0.17, 0.36):
             dev.box("mcon", x, y0 + 0.08, x + 0.17, y0 + 0.25)
-        dev.box("met1", xa, y0 + 0.02, xb, y1 - 0.02)
-        for x in spread(xa + 0.085, xb - 0.085, 0.15, 0.32):
-            dev.box("via1", x, y0 + 0.09, x + 0.15, y0 + 0.24)
-        dev.pin(net, "met2", dev.box("met2", xa, y0 + 0.025, xb, y1 - 0.025))
+        bar_metal(dev, net, xa, xb, y0, y1, lean)
 
     # dummy ties
     y0, y1 = bar_y("top")
@@ -563,10 +574,16 @@ def spine(dev, x, boxes, width=0.4, layer="met3", span=None):
     for low, box in boxes:
         y = centre(box)[1]
         if not box[0] <= x <= box[2]:
-            if low != "met2":
+            if low not in ("met2", "bar"):
                 raise ValueError(f"spine at x={x} misses {low} pin {box}")
             hwire(dev, "met2", box[2] - 0.1 if x > box[2] else box[0] + 0.1, x + (0.2 if x > box[2] else -0.2), y, box[3] - box[1])
-        via_stack(dev, x, y, low, layer, pads={layer: width, "met4": 0.34})
+        if low == "bar":
+            # near a lean bar's end the spine lands on the end's met2, which is drawn out to it
+            low = "met1"
+            if min(x - box[0], box[2] - x) < 1.0:
+                low = "met2"
+                hwire(dev, "met2", box[0] if x - box[0] < box[2] - x else box[2], x, y, box[3] - box[1] - 0.01)
+        via_stack(dev, x, y, low, layer, pads={layer: width, "met4": 0.34, "met1": min(0.32, box[3] - box[1])})
         ys.append(y)
     low, high = span or (min(ys) - 0.25, max(ys) + 0.25)
     return vwire(dev, layer, x, low, high, width)
@@ -641,7 +658,7 @@ ROW = 22.6             # bank row pitch, with the row lines in the 2.6 um betwee
 SPINE = {"lo": 0.8, "src": 2.2, "gate": 2.2, "rail": 3.6}   # m3 spines from a cell axis
 TRACK = 3.0            # load channel pitch, wide to keep the load nets apart
 LINE = 0.8             # lines above and below the cells
-MIM_INSET = 0.6        # coupling MIM met4 inset; Magic counts met4 over the plate as lo to load
+MIM_INSET = 0.6        # coupling MIM met4 strip inset from the plate edges
 LOW_LINES = ["rf_tail", "en", "vss", "vbp_load", "en_n", "hold"]
 HIGH_LINES = ["en_n", "vdd"]
 CHANNEL = ["load_in", "load_ip", "load_qp", "load_qn"]   # load tracks, bottom first
@@ -691,7 +708,8 @@ def row_of(name, device, islands, bars, tap_net, **options):
 
 
 def met2_pins(placed, net):
-    return [("met2", box) for layer, box in placed.pins.get(net, []) if layer == "met2"]
+    """The strap and bar pins of a net, lean bars among them."""
+    return [(layer, box) for layer, box in placed.pins.get(net, []) if layer in ("met2", "bar")]
 
 
 def draw_cell(top, devices, cell, axis, sign, lines):
@@ -733,7 +751,7 @@ def draw_cell(top, devices, cell, axis, sign, lines):
     y = 0.0
     for name, device, islands, bars, straps in rows:
         dev = row_of(f"{name}_{cell}", device, islands, bars, "vss", span=span, straps=straps,
-                     combs=combs if name == "pair" else None)
+                     combs=combs if name == "pair" else None, lean=name in ("sw", "pair"))
         y -= dev.rows[0]
         placed[name] = frame.put(dev, -dev.width / 2, y)
         y += dev.rows[1]
@@ -745,7 +763,7 @@ def draw_cell(top, devices, cell, axis, sign, lines):
         for n in range(ml[s]["nf"]):
             island += [load[s], lo[s] if n % 2 == 0 else rail]
     pmos = row_of(f"load_{cell}", ml[-1], [island], {load[-1]: "top", load[1]: "top"}, rail,
-                  straps=[rail], combs={lo[-1]: "bottom", lo[1]: "bottom"})
+                  straps=[rail], combs={lo[-1]: "bottom", lo[1]: "bottom"}, lean=True)
     pmos_y = y + 1.2 - pmos.rows[0]
     placed["load"] = frame.put(pmos, -pmos.width / 2, pmos_y)
     bus_y = centre(placed["load"].pin(load[-1]))[1]
@@ -785,12 +803,13 @@ def draw_cell(top, devices, cell, axis, sign, lines):
         frame.hwire("met2", outer(placed["load"].pin(load[s]), s) - s * 0.2, rc_x, bus_y, STRAP)
         frame.stack(rc_x, bus_y, "met1", "met2")
         frame.spine(rc_x, [("met1", bias.pin("vbp_load"))] + line("vbp_load"))
-        info["gates"][load[s]] = (frame.x(s * SPINE["gate"]), placed["load"].pin(load[s]))
+        info["gates"][load[s]] = (frame.x(s * SPINE["gate"]), pins("load", load[s])[0])
     rc_edge = res_x + res.width / 2 + 0.2
 
     # COUPLING MIMS
     # Each MIM sits beside the drain that drives it, so the lo net stays inside the cell and
-    # the long wire is the far cell's load gate.
+    # the long wire is the far cell's load gate. The lo wire crosses the top plate as a met4
+    # strip over one row of via3, because Magic counts all met4 over the plate as lo to load.
     cap_in = rc_edge + 1.6
     cap_top = tracks[0] - 0.8
     for s in (-1, 1):
@@ -1298,7 +1317,7 @@ def draw_core():
         for net, x in cell["risers"]:
             via_stack(top, x, centre(tracks[net])[1], "met2", "met3", pads={"met3": 0.4})
         for net, (x, bar) in cell["gates"].items():
-            spine(top, x, [("met2", bar), ("met2", tracks[net])], span=(centre(bar)[1] - 0.25, ceiling))
+            spine(top, x, [bar, ("met2", tracks[net])], span=(centre(bar[1])[1] - 0.25, ceiling))
 
     # CENTRE AND BANKS
     chold_bottom = draw_centre(top, devices, lines, high, first["load_top"])
