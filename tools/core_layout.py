@@ -164,7 +164,7 @@ def snap(value):
 def spread(low, high, size, pitch):
     """Origins of as many cuts of size at pitch as fit in [low, high], centred."""
     count = max(1, int((high - low - size) / pitch + 1e-9) + 1)
-    start = (low + high - size - (count - 1) * pitch) / 2
+    start = snap((low + high - size - (count - 1) * pitch) / 2)
     return [start + n * pitch for n in range(count)]
 
 
@@ -234,7 +234,7 @@ def bar_metal(dev, net, xa, xb, y0, y1, lean):
 
 
 def mos_row(name, model, w, l, islands, bars, tap_net, span=0.0, straps=None, combs=None, lvt_islands=None,
-            lean=False):
+            lean=False, bands=False):
     """A row of fingers with a dummy and a tap column at each end.
 
     A dummy has its gate and both stripes on the tap net, so LVS drops it as shorted.
@@ -248,6 +248,8 @@ def mos_row(name, model, w, l, islands, bars, tap_net, span=0.0, straps=None, co
     into that net's gate bar, for a cross-coupled pair; such a net needs no strap.
     lvt_islands: indices of the islands that take lvtn in a row of regular devices.
     lean: gate and comb bars carry met2 at their ends only, to keep the fast nets light.
+    bands: a strapped stripe carries met1 only in a band about its own strap, so that the met1
+    of neighbouring stripes on other straps does not run side by side.
     """
     dev = Device(name)
     pmos = model.startswith("pfet")
@@ -259,7 +261,7 @@ def mos_row(name, model, w, l, islands, bars, tap_net, span=0.0, straps=None, co
     ylo, yhi = -BAR_GAP - BAR - ROW_GAP / 2, w + BAR_GAP + BAR + ROW_GAP / 2
 
     # stripes and gates
-    stripes, gates, spans = [], [], []   # (x, net, is_dummy) each, island extents
+    stripes, gates, spans, banded = [], [], [], []   # (x, net, is_dummy) each, island extents, metalled stripes
     x = TAP + DIFF_GAP + extra
     groups = [(dummy, True), *((island, False) for island in islands), (dummy, True)]
     for index, (island, is_dummy) in enumerate(groups):
@@ -296,9 +298,12 @@ def mos_row(name, model, w, l, islands, bars, tap_net, span=0.0, straps=None, co
             else:
                 dev.box("li", centre - 0.085, li_y[0], centre + 0.085, w + BAR_GAP + 0.05)
         elif not is_dummy:
-            for y in mcon_rows:
-                dev.box("mcon", centre - 0.085, y, centre + 0.085, y + 0.17)
-            dev.box("met1", centre - 0.13, m1_y[0], centre + 0.13, m1_y[1])
+            banded.append((centre, net))
+
+    def stripe_metal(centre, y0, y1):
+        for y in spread(y0 + 0.06, y1 - 0.06, 0.17, 0.36):
+            dev.box("mcon", centre - 0.085, y, centre + 0.085, y + 0.17)
+        dev.box("met1", centre - 0.13, y0, centre + 0.13, y1)
 
     # straps
     tracks = [track if isinstance(track, tuple) else (track,) for track in
@@ -313,6 +318,13 @@ def mos_row(name, model, w, l, islands, bars, tap_net, span=0.0, straps=None, co
             raise ValueError(f"{name}: {len(tracks)} straps do not fit in w={w} with a gate bar on top")
         centres = [w + 0.5 + n * (STRAP + 0.22) for n in range(len(tracks))]
         yhi = max(yhi, centres[-1] + STRAP / 2 + 0.14 + ROW_GAP / 2)
+    level = {net: centre for track, centre in zip(tracks, centres) for net in track}
+    half = (centres[1] - centres[0]) / 2 - 0.15 if len(tracks) > 1 else 0.0
+    for c, net in banded:
+        if bands and not outside and net in level and half >= 0.18:
+            stripe_metal(c, max(m1_y[0], level[net] - half), min(m1_y[1], level[net] + half))
+        else:
+            stripe_metal(c, *m1_y)
     for track, centre in zip(tracks, centres):
         for net in track:
             xs = [x0 for x0, stripe_net, is_dummy in stripes if stripe_net == net and not is_dummy]
@@ -342,14 +354,21 @@ def mos_row(name, model, w, l, islands, bars, tap_net, span=0.0, straps=None, co
     for net, side in [(net, side) for net, where in bars.items()
                       for side in (("top", "bottom") if where == "both" else (where,))]:
         xs = [x0 for x0, gate_net, is_dummy in gates if gate_net == net and not is_dummy]
-        xa, xb = min(xs), max(xs) + l
-        if xb - xa < BAR:
-            xa, xb = (xa + xb - BAR) / 2, (xa + xb + BAR) / 2
         y0, y1 = bar_y(side)
-        dev.box("poly", xa, y0, xb, y1)
-        for x in spread(xa + 0.08, xb - 0.08, 0.17, 0.34):
-            dev.box("licon", x, y0 + 0.08, x + 0.17, y0 + 0.25)
-            npc[side] += [x, x + 0.17]
+        # poly only over each island's own gates, because a poly bar is the costliest wire
+        segments = []
+        for start, end in spans[1:-1]:
+            inside = [x0 for x0 in xs if start <= x0 < end]
+            if not inside:
+                continue
+            xa, xb = min(inside), max(inside) + l
+            if xb - xa < BAR:
+                xa, xb = (xa + xb - BAR) / 2, (xa + xb + BAR) / 2
+            segments.append(dev.box("poly", xa, y0, xb, y1))
+            for x in spread(xa + 0.08, xb - 0.08, 0.17, 0.34):
+                dev.box("licon", x, y0 + 0.08, x + 0.17, y0 + 0.25)
+                npc[side] += [x, x + 0.17]
+        xa, xb = min(box[0] for box in segments), max(box[2] for box in segments)
         # a combed net's bar reaches its outermost stripes on li and metal only
         combed = [x0 + STRIPE / 2 for x0, stripe_net, is_dummy in stripes
                   if not is_dummy and (combs or {}).get(stripe_net) == side and stripe_net == net]
@@ -659,7 +678,7 @@ class Frame:
 # coupling wires stay short.
 
 COLUMN = 23.0          # bank column pitch, 3 um between MIMs
-SPINE = {"lo": 0.8, "src": 2.2, "gate": 2.2, "rail": 3.6}   # m3 spines from a cell axis
+SPINE = {"foot": 0.8, "src": 3.0, "timing": 2.2, "gate": 2.2, "rail": 3.6, "tail_gate": 4.8}   # m3 spines from a cell axis
 LINE = 0.8             # lines under a cell
 MIM_INSET = 0.6        # coupling MIM via3 inset from the plate edges
 STUB = 1.0             # coupling MIM top plate contact, from its inner edge
@@ -697,10 +716,11 @@ def pair_islands(a, b):
 
 
 def shared_source_island(a, b):
-    """One diffusion for two devices with a common source, drains in ABBA order."""
+    """One diffusion for two devices with a common source, a's fingers on the left and b's
+    on the right, so that the two halves are mirror images."""
     count = a["nf"] // 2
     island = [a["nets"][2]]
-    for letter in ("ABBA" * count)[:2 * count]:
+    for letter in "A" * count + "B" * count:
         drain, gate, source = (a if letter == "A" else b)["nets"][:3]
         island += [gate, drain, gate, source]
     return island
@@ -747,8 +767,8 @@ def draw_cell(top, devices, cell, lines, crossed):
     # NMOS ROWS
     rows = [
         ("men", men, [fingers(*men["nets"][:3], men["nf"])], {"en": "bottom"}, None),
-        ("mt", mt, [fingers(*mt["nets"][:3], mt["nf"])], {"rf_tail": "both"}, None),
-        ("sw", s1, [shared_source_island(s1, s2)], {lo[-1]: "top", lo[1]: "bottom"},
+        ("mt", mt, [fingers(*mt["nets"][:3], mt["nf"])], {"rf_tail": "bottom"}, None),
+        ("sw", s1, [shared_source_island(s1, s2)], {lo[-1]: "bottom", lo[1]: "bottom"},
          [None, src[-1], tail, src[1], None]),
         ("pair", m1, pair_islands(m1, m2), {lo[1]: "top", lo[-1]: "bottom"}, [None, src[-1], src[1], None]),
     ]
@@ -758,22 +778,10 @@ def draw_cell(top, devices, cell, lines, crossed):
     y = 0.0
     for name, device, islands, bars, straps in rows:
         dev = row_of(f"{name}_{cell}", device, islands, bars, "vss", span=span, straps=straps,
-                     combs=combs if name == "pair" else None, lean=name in ("sw", "pair"))
+                     combs=combs if name == "pair" else None, lean=name in ("sw", "pair"), bands=True)
         y -= dev.rows[0]
         placed[name] = frame.put(dev, -dev.width / 2, y)
         y += dev.rows[1]
-
-    # HEADER
-    # Two halves of eight fingers beside the NMOS rows, so that nothing stands between the
-    # load row and the axis.
-    head = devices[f"head_{cell}"]
-    head_half = dict(head, w=head["w"] / 2, nf=head["nf"] // 2)
-    header = row_of(f"head_{cell}", head_half, [fingers(rail, "en_n", "vdd", head_half["nf"])], {"en_n": "bottom"},
-                    "vdd", straps=[rail, "vdd"])
-    head_x = span / 2 + HEAD_GAP
-    for s in (-1, 1):
-        placed[("head", s)] = frame.put(header, head_x if s > 0 else -head_x - header.width, -header.rows[0],
-                                        mirrored=s > 0)
 
     # PMOS LOADS
     ml = {s: devices[f"ml_{half[s]}"] for s in (-1, 1)}
@@ -794,15 +802,17 @@ def draw_cell(top, devices, cell, lines, crossed):
     rl = resistor(f"rl_{cell}", rl_device["w"], rl_device["l"], ends=("lo", "rail"))
     rl_x = pmos.width / 2 + 0.88
     rl_y = lo_y - 0.3
-    rl_heads = []
+    rl_heads, lo_heads = [], {}
     for s in (-1, 1):
         resistor_placed = frame.put(rl, -rl_x - rl.width if s < 0 else rl_x, rl_y, mirrored=s > 0)
         x = s * (rl_x + rl.width / 2)
         frame.stack(x, lo_y, "met1", "met2")
-        frame.hwire("met2", x, outer(placed["load"].pin(lo[s]), s) - s * 0.2, lo_y, STRAP)
+        ends = [s * x, outer(placed["load"].pin(lo[s]), s) * s - 0.2, rl_x + 0.1]
+        lo_heads[s] = frame.hwire("met2", s * min(ends), s * max(ends), lo_y, 0.37)
         rl_heads.append((x, resistor_placed.pin("rail")))
     edge = rl_x + rl.width
-    rail_x = edge + 0.8
+    lo_x = rl_x + 0.3     # drain spines at the edge of the NMOS rows, up to the resistor's lo head
+    rail_x = edge + 1.075          # as far from the drain spine as the vbp_load spine allows
     rail_y = centre(rl_heads[0][1])[1]
     rail_line = frame.hwire("met2", -rail_x - 0.25, rail_x + 0.25, rail_y, 0.5)
     for x, head_box in rl_heads:
@@ -832,9 +842,20 @@ def draw_cell(top, devices, cell, lines, crossed):
         size = devices[cc]["w"]
         plate = mim(f"{cc}_mim", size, inset=MIM_INSET, stub=(snap(lo_y - (cap_top - size)), STUB))
         frame.put(plate, cap_in if s > 0 else -cap_in - size, cap_top - size, mirrored=s > 0)
-        lo_x = s * SPINE["lo"]
-        frame.stack(lo_x, lo_y, "met3", "met4")
-        info["lo"][lo[s]] = frame.hwire("met4", lo_x, s * (cap_in + MIM_INSET + STUB), lo_y, 0.5)
+        frame.stack(s * lo_x, lo_y, "met3", "met4")
+        info["lo"][lo[s]] = frame.hwire("met4", s * lo_x, s * (cap_in + MIM_INSET + STUB), lo_y, 0.5)
+
+    # HEADER
+    # Two halves of eight fingers beside the NMOS rows, just under the gate resistors, so that
+    # nothing stands between the load row and the axis and the rail riser stays short.
+    head = devices[f"head_{cell}"]
+    head_half = dict(head, w=head["w"] / 2, nf=head["nf"] // 2)
+    header = row_of(f"head_{cell}", head_half, [fingers(rail, "en_n", "vdd", head_half["nf"])], {"en_n": "bottom"},
+                    "vdd", straps=[rail, "vdd"], bands=True)
+    head_x = span / 2 + HEAD_GAP
+    head_y = min(cap_top - size - 0.5, res_y - 0.4) - header.rows[1]
+    for s in (-1, 1):
+        placed[("head", s)] = frame.put(header, head_x if s > 0 else -head_x - header.width, head_y, mirrored=s > 0)
 
     # LOAD CHANNEL
     # Each cell carries the tracks of its own two loads between its load row and the axis.
@@ -865,19 +886,19 @@ def draw_cell(top, devices, cell, lines, crossed):
     tail_spine = frame.spine(0, pins("mt", tail) + pins("sw", tail))
     frame.spine(0, pins("men", "en") + line("en"))
     for s in (-1, 1):
-        frame.spine(s * SPINE["lo"], pins("men", foot) + pins("mt", foot))
-        frame.spine(s * SPINE["lo"], pins("men", "vss") + line("vss"))
-        frame.spine(s * SPINE["rail"], pins("mt", "rf_tail") + line("rf_tail"))
+        frame.spine(s * SPINE["foot"], pins("men", foot) + pins("mt", foot))
+        frame.spine(s * SPINE["foot"], pins("men", "vss") + line("vss"))
+        frame.spine(s * SPINE["tail_gate"], pins("mt", "rf_tail") + line("rf_tail"))
         frame.spine(s * SPINE["rail"], pins("load", rail) + [("met2", rail_line)])
         head_pins = placed[("head", s)]
-        frame.spine(s * rail_x, met2_pins(head_pins, rail) + [("met2", rail_line)], width=0.5)
+        frame.spine(s * rail_x, met2_pins(head_pins, rail) + [("met2", rail_line)])
         frame.spine(s * (head_x + 0.45 * header.width), met2_pins(head_pins, "vdd") + line("vdd"))
         frame.spine(s * (head_x + 0.8 * header.width), met2_pins(head_pins, "en_n") + line("en_n"))
     info["tail"] = tail_spine
-    up = {s: pins("sw", lo[s]) + pins("pair", lo[s]) + pins("load", lo[s]) for s in (-1, 1)}
+    up = {s: pins("sw", lo[s]) + pins("pair", lo[s]) + [("met2", lo_heads[s])] for s in (-1, 1)}
     bottom = min(landing(boxes)[0] for boxes in up.values())
     for s in (-1, 1):
-        frame.spine(s * SPINE["lo"], up[s], span=(bottom, lo_y + 0.25))
+        frame.spine(s * lo_x, up[s], span=(bottom, lo_y + 0.25))
 
     # TAP COLUMNS
     columns = [("vss", placed["men"].pins["vss"]), (rail, placed["load"].pins[rail])]
@@ -916,11 +937,13 @@ def draw_cell(top, devices, cell, lines, crossed):
         x = s * SPINE["src"]
         turn = frame.box("met4", x - 0.25, y_if - 0.25, x + 0.25, y_if + 0.25)
         frame.spine(x, down[s] + [("met4", turn)], span=(y_if - 0.25, high))
-        frame.hwire("met4", x, s * COLUMN / 2, y_if, 1.0)
+        drop = s * SPINE["timing"]
+        frame.hwire("met4", drop, s * COLUMN / 2, y_if, 0.5)
         if src[s] == ct["nets"][0]:
-            frame.vwire("met4", x, y_if, ct_top - 0.3, 0.5)
+            frame.vwire("met4", drop, y_if, ct_top - 0.3, 0.5)
         else:
-            frame.vwire("met3", x, y_if, ct_top - 0.1, 0.4)
+            frame.stack(drop, y_if, "met3", "met4")
+            frame.vwire("met3", drop, y_if, ct_top - 0.1, 0.4)
         info["if"][src[s]] = turn
         info["columns"][src[s]] = s * COLUMN / 2
     info["y_if"] = y_if
