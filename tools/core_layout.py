@@ -152,7 +152,7 @@ DIFF_GAP = 0.27        # diffusion and tap spacing
 STRIPE = 0.29          # contacted source or drain between two gates
 TAP = 0.34             # tap column width
 BAR = 0.33             # poly, li and met1 gate bar height
-BAR_GAP = 0.34         # diffusion edge to gate bar
+BAR_GAP = 0.2          # diffusion edge to gate bar
 ROW_GAP = 0.6          # between the gate bars of stacked rows
 STRAP = 0.28           # met2 strap height
 
@@ -415,7 +415,7 @@ def mos_row(name, model, w, l, islands, bars, tap_net, span=0.0, straps=None, co
         for y in spread(ylo + 0.12, yhi - 0.12, 0.17, 0.34):
             dev.box("licon", centre - 0.085, y, centre + 0.085, y + 0.17)
         dev.box("li", centre - 0.085, ylo, centre + 0.085, yhi)
-        for y in spread(ylo + 0.06, yhi - 0.06, 0.17, 0.36):
+        for y in spread(ylo + 0.1, yhi - 0.1, 0.17, 0.36):    # clear of the next row's column
             dev.box("mcon", centre - 0.085, y, centre + 0.085, y + 0.17)
         dev.pin(tap_net, "met1", dev.box("met1", centre - 0.13, ylo, centre + 0.13, yhi))
 
@@ -680,8 +680,8 @@ class Frame:
 COLUMN = 23.0          # bank column pitch, 3 um between MIMs
 SPINE = {"foot": 0.8, "src": 3.0, "timing": 2.2, "gate": 2.2, "rail": 3.6, "tail_gate": 4.8}   # m3 spines from a cell axis
 LINE = 0.8             # lines under a cell
-MIM_INSET = 0.6        # coupling MIM via3 inset from the plate edges
-STUB = 1.0             # coupling MIM top plate contact, from its inner edge
+MIM_INSET = 0.1        # coupling MIM met4 stub inset from the plate edge, via3 0.2 inside the capm
+STUB = 0.8             # coupling MIM met4 stub length, two via3
 LOW_LINES = ["vdd", "rf_tail", "en", "vss", "vbp_load", "en_n", "hold"]
 HEAD_GAP = 1.0         # NMOS rows to the header halves
 TRACK_PITCH = 1.0      # load tracks at the axis
