@@ -702,7 +702,7 @@ SWITCH_DROP = 1.5                  # strip's well to the bypass switches, past 1
 LINES_DROP = 1.3                   # top of the switches to the first line under them
 SWITCH_LINES = ["bias", "vss", "bypass", "bypass_n"]   # under the switches, top first
 ROW_GAP_BANK = 2.0                 # last line to the bottom plate of the next row
-JOIN = 1.0                         # met4 joining the top plates of a column
+JOIN = 0.5                         # met4 joining the top plates of a column
 
 
 
