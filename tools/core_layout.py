@@ -686,8 +686,8 @@ LOW_LINES = ["vdd", "rf_tail", "en", "vss", "vbp_load", "en_n", "hold"]
 HEAD_GAP = 1.0         # NMOS rows to the header halves
 TRACK_PITCH = 1.0      # load tracks at the axis
 RISER_STEP = 1.0       # the I cell's coupling risers stand this much further out than the Q cell's
-SIDE_PITCH = 0.8       # risers that join the two halves
-BANK_NETS = ["vss", "bypass", "bypass_n", "wtrim", "wtune", "vb_trim1", "vb_trim2", "vb_trim3", "vb_tune"]
+SIDE_PITCH = 0.5       # risers that join the two halves
+BANK_NETS = ["vss", "bypass", "wtrim", "bypass_n", "wtune", "vb_trim1", "vb_trim2", "vb_trim3", "vb_tune"]
 
 # BANK UNIT
 # In um from the lower left corner of its capm. The gate node leaves by a tab on the side of
@@ -778,7 +778,7 @@ def draw_cell(top, devices, cell, lines, crossed):
     y = 0.0
     for name, device, islands, bars, straps in rows:
         dev = row_of(f"{name}_{cell}", device, islands, bars, "vss", span=span, straps=straps,
-                     combs=combs if name == "pair" else None, lean=name in ("sw", "pair"), bands=True)
+                     combs=combs if name == "pair" else None, lean=True, bands=True)
         y -= dev.rows[0]
         placed[name] = frame.put(dev, -dev.width / 2, y)
         y += dev.rows[1]
