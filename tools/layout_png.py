@@ -40,12 +40,14 @@ def main():
         props.dither_pattern = stipple
         props.transparent = True
         view.insert_layer(view.end_layers(), props)
+    # The image takes the window's aspect, so that a tall layout is not fitted into a square.
     if args.box:
-        view.zoom_box(db.DBox(*args.box))
+        box = db.DBox(*args.box)
     else:
-        view.zoom_fit()
-    box = view.box()
+        box = view.cellview(0).cell.dbbox().enlarged(db.DVector(1.0, 1.0))
     height = max(1, int(args.width * box.height() / max(box.width(), 1e-9)))
+    view.resize(args.width, height)
+    view.zoom_box(box)
     out = args.out or str(Path(args.gds).with_suffix(".png"))
     view.save_image(out, args.width, height)
     print(f"wrote {out}")
