@@ -769,7 +769,7 @@ def draw_cell(top, devices, cell, lines, crossed):
         ("men", men, [fingers(*men["nets"][:3], men["nf"])], {"en": "bottom"}, None),
         ("mt", mt, [fingers(*mt["nets"][:3], mt["nf"])], {"rf_tail": "bottom"}, None),
         ("sw", s1, [shared_source_island(s1, s2)], {lo[-1]: "bottom", lo[1]: "bottom"},
-         [None, src[-1], tail, src[1], None]),
+         [None, src[-1], tail, src[1]]),
         ("pair", m1, pair_islands(m1, m2), {lo[1]: "top", lo[-1]: "bottom"}, [None, src[-1], src[1], None]),
     ]
     combs = {lo[-1]: "bottom", lo[1]: "top"}
