@@ -739,11 +739,11 @@ def met2_pins(placed, net):
     return [(layer, box) for layer, box in placed.pins.get(net, []) if layer in ("met2", "bar")]
 
 
-def draw_cell(top, devices, cell, lines, crossed):
+def draw_cell(top, devices, cell, lines):
     """One oscillator-mixer cell about x = 0, drawn as the Q cell stands: NMOS rows, header
     halves beside them, PMOS loads and their resistors, coupling MIMs beside the load row and
-    the cell's own half of the load channel above it. crossed: the cell's MIMs drive the other
-    cell's loads crossed, p to n. Returns what the core joins to its lines and banks."""
+    the cell's own half of the load channel above it, wired as the coupling MIMs of the table
+    run. Returns what the core joins to its lines and banks."""
     frame = Frame(top, 0.0, 1)
     half = {-1: cell + "p", 1: cell + "n"}
     lo = {s: f"lo_{h}" for s, h in half.items()}
@@ -861,22 +861,31 @@ def draw_cell(top, devices, cell, lines, crossed):
     # Each cell carries the tracks of its own two loads between its load row and the axis.
     # A MIM's riser crosses the axis to the other cell's track, so every coupling wire is a
     # riser, a track of one length and a gate spine, and the two met3 parts add up alike.
+    # A straight coupling (p to p) rises at reach_q and a crossed one at reach_i, so that the
+    # two cells' risers pass each other.
     low = cap_top + 1.6          # a riser that ends here keeps 1.34 um from the capm below
     level = {-1: low, 1: low + TRACK_PITCH}
     axis = snap(level[1] + 0.75)
     reach_q, reach_i = cap_in + 0.5, cap_in + 0.5 + RISER_STEP
     length = reach_i + SPINE["gate"]
+    couplings = [device["nets"] for device in devices.values()
+                 if device["model"] == "cap_mim_m3_1" and device["nets"][1].startswith("load_")]
+
+    def side(net):
+        return 1 if net.endswith("n") else -1
+
     for s in (-1, 1):
         gate_x = s * SPINE["gate"]
-        if crossed:
-            ends = (s * reach_q, s * reach_q - s * length)     # fed straight by the other cell
+        feeder = next(lo_net for lo_net, load_net in couplings if load_net == load[s])
+        if side(feeder) == s:
+            ends = (s * reach_q, s * reach_q - s * length)
         else:
-            ends = (gate_x, -s * reach_i)                     # fed crossed
+            ends = (gate_x, -s * reach_i)
         track = hwire(top, "met2", min(ends) - 0.2, max(ends) + 0.2, level[s], 0.2)
         spine(top, gate_x, [("bar", placed["load"].pin(load[s], "bar")), ("met2", track)])
-        target = level[-s] if crossed else level[s]
-        riser_x = s * (reach_i if crossed else reach_q)
-        tip = 2 * axis - target
+        target = side(next(load_net for lo_net, load_net in couplings if lo_net == lo[s]))
+        riser_x = s * (reach_q if target == s else reach_i)
+        tip = 2 * axis - level[target]
         vwire(top, "met3", riser_x, cap_top - 0.5, tip + 0.2, 0.4)
         via_stack(top, riser_x, tip, "met2", "met3", pads={"met3": 0.4})
     info["axis"] = axis
@@ -1320,11 +1329,11 @@ def draw_core():
 
     # HALVES
     halves = {}
-    for cell, crossed in (("q", False), ("i", True)):
+    for cell in "qi":
         half = Device(f"half_{cell}")
         lines = {net: hwire(half, "met2", min(side_x) - 0.3, reach, -0.6 - n * LINE, 0.5)
                  for n, net in enumerate(LOW_LINES)}
-        halves[cell] = dict(device=half, lines=lines, info=draw_cell(half, devices, cell, lines, crossed))
+        halves[cell] = dict(device=half, lines=lines, info=draw_cell(half, devices, cell, lines))
     lines, info = halves["q"]["lines"], halves["q"]["info"]
     axis = info["axis"]
 
