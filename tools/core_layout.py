@@ -39,7 +39,7 @@ RES = {
     "couple":   (0.35, 4),
     "bank":     (0.35, 64),
     "well":     (0.35, 5),
-    "rep_load": (0.35, 1.25),
+    "rep_load": (0.35, 1.15),
     "delay":    (0.35, 24),
 }
 MIM = {"timing": 5, "couple": 7, "bank": 20, "hold": 10, "delay": 14}
@@ -152,7 +152,7 @@ DIFF_GAP = 0.27        # diffusion and tap spacing
 STRIPE = 0.29          # contacted source or drain between two gates
 TAP = 0.34             # tap column width
 BAR = 0.33             # poly, li and met1 gate bar height
-BAR_GAP = 0.2          # diffusion edge to gate bar
+BAR_GAP = 0.34         # diffusion edge to gate bar
 ROW_GAP = 0.6          # between the gate bars of stacked rows
 STRAP = 0.28           # met2 strap height
 
@@ -164,7 +164,7 @@ def snap(value):
 def spread(low, high, size, pitch):
     """Origins of as many cuts of size at pitch as fit in [low, high], centred."""
     count = max(1, int((high - low - size) / pitch + 1e-9) + 1)
-    start = snap((low + high - size - (count - 1) * pitch) / 2)
+    start = (low + high - size - (count - 1) * pitch) / 2
     return [start + n * pitch for n in range(count)]
 
 
@@ -234,7 +234,7 @@ def bar_metal(dev, net, xa, xb, y0, y1, lean):
 
 
 def mos_row(name, model, w, l, islands, bars, tap_net, span=0.0, straps=None, combs=None, lvt_islands=None,
-            lean=False, bands=False):
+            lean=False):
     """A row of fingers with a dummy and a tap column at each end.
 
     A dummy has its gate and both stripes on the tap net, so LVS drops it as shorted.
@@ -248,8 +248,6 @@ def mos_row(name, model, w, l, islands, bars, tap_net, span=0.0, straps=None, co
     into that net's gate bar, for a cross-coupled pair; such a net needs no strap.
     lvt_islands: indices of the islands that take lvtn in a row of regular devices.
     lean: gate and comb bars carry met2 at their ends only, to keep the fast nets light.
-    bands: a strapped stripe carries met1 only in a band about its own strap, so that the met1
-    of neighbouring stripes on other straps does not run side by side.
     """
     dev = Device(name)
     pmos = model.startswith("pfet")
@@ -261,7 +259,7 @@ def mos_row(name, model, w, l, islands, bars, tap_net, span=0.0, straps=None, co
     ylo, yhi = -BAR_GAP - BAR - ROW_GAP / 2, w + BAR_GAP + BAR + ROW_GAP / 2
 
     # stripes and gates
-    stripes, gates, spans, banded = [], [], [], []   # (x, net, is_dummy) each, island extents, metalled stripes
+    stripes, gates, spans = [], [], []   # (x, net, is_dummy) each, island extents
     x = TAP + DIFF_GAP + extra
     groups = [(dummy, True), *((island, False) for island in islands), (dummy, True)]
     for index, (island, is_dummy) in enumerate(groups):
@@ -298,12 +296,9 @@ def mos_row(name, model, w, l, islands, bars, tap_net, span=0.0, straps=None, co
             else:
                 dev.box("li", centre - 0.085, li_y[0], centre + 0.085, w + BAR_GAP + 0.05)
         elif not is_dummy:
-            banded.append((centre, net))
-
-    def stripe_metal(centre, y0, y1):
-        for y in spread(y0 + 0.06, y1 - 0.06, 0.17, 0.36):
-            dev.box("mcon", centre - 0.085, y, centre + 0.085, y + 0.17)
-        dev.box("met1", centre - 0.13, y0, centre + 0.13, y1)
+            for y in mcon_rows:
+                dev.box("mcon", centre - 0.085, y, centre + 0.085, y + 0.17)
+            dev.box("met1", centre - 0.13, m1_y[0], centre + 0.13, m1_y[1])
 
     # straps
     tracks = [track if isinstance(track, tuple) else (track,) for track in
@@ -318,13 +313,6 @@ def mos_row(name, model, w, l, islands, bars, tap_net, span=0.0, straps=None, co
             raise ValueError(f"{name}: {len(tracks)} straps do not fit in w={w} with a gate bar on top")
         centres = [w + 0.5 + n * (STRAP + 0.22) for n in range(len(tracks))]
         yhi = max(yhi, centres[-1] + STRAP / 2 + 0.14 + ROW_GAP / 2)
-    level = {net: centre for track, centre in zip(tracks, centres) for net in track}
-    half = (centres[1] - centres[0]) / 2 - 0.15 if len(tracks) > 1 else 0.0
-    for c, net in banded:
-        if bands and not outside and net in level and half >= 0.18:
-            stripe_metal(c, max(m1_y[0], level[net] - half), min(m1_y[1], level[net] + half))
-        else:
-            stripe_metal(c, *m1_y)
     for track, centre in zip(tracks, centres):
         for net in track:
             xs = [x0 for x0, stripe_net, is_dummy in stripes if stripe_net == net and not is_dummy]
@@ -354,21 +342,14 @@ def mos_row(name, model, w, l, islands, bars, tap_net, span=0.0, straps=None, co
     for net, side in [(net, side) for net, where in bars.items()
                       for side in (("top", "bottom") if where == "both" else (where,))]:
         xs = [x0 for x0, gate_net, is_dummy in gates if gate_net == net and not is_dummy]
+        xa, xb = min(xs), max(xs) + l
+        if xb - xa < BAR:
+            xa, xb = (xa + xb - BAR) / 2, (xa + xb + BAR) / 2
         y0, y1 = bar_y(side)
-        # poly only over each island's own gates, because a poly bar is the costliest wire
-        segments = []
-        for start, end in spans[1:-1]:
-            inside = [x0 for x0 in xs if start <= x0 < end]
-            if not inside:
-                continue
-            xa, xb = min(inside), max(inside) + l
-            if xb - xa < BAR:
-                xa, xb = (xa + xb - BAR) / 2, (xa + xb + BAR) / 2
-            segments.append(dev.box("poly", xa, y0, xb, y1))
-            for x in spread(xa + 0.08, xb - 0.08, 0.17, 0.34):
-                dev.box("licon", x, y0 + 0.08, x + 0.17, y0 + 0.25)
-                npc[side] += [x, x + 0.17]
-        xa, xb = min(box[0] for box in segments), max(box[2] for box in segments)
+        dev.box("poly", xa, y0, xb, y1)
+        for x in spread(xa + 0.08, xb - 0.08, 0.17, 0.34):
+            dev.box("licon", x, y0 + 0.08, x + 0.17, y0 + 0.25)
+            npc[side] += [x, x + 0.17]
         # a combed net's bar reaches its outermost stripes on li and metal only
         combed = [x0 + STRIPE / 2 for x0, stripe_net, is_dummy in stripes
                   if not is_dummy and (combs or {}).get(stripe_net) == side and stripe_net == net]
@@ -415,7 +396,7 @@ def mos_row(name, model, w, l, islands, bars, tap_net, span=0.0, straps=None, co
         for y in spread(ylo + 0.12, yhi - 0.12, 0.17, 0.34):
             dev.box("licon", centre - 0.085, y, centre + 0.085, y + 0.17)
         dev.box("li", centre - 0.085, ylo, centre + 0.085, yhi)
-        for y in spread(ylo + 0.1, yhi - 0.1, 0.17, 0.36):    # clear of the next row's column
+        for y in spread(ylo + 0.06, yhi - 0.06, 0.17, 0.36):
             dev.box("mcon", centre - 0.085, y, centre + 0.085, y + 0.17)
         dev.pin(tap_net, "met1", dev.box("met1", centre - 0.13, ylo, centre + 0.13, yhi))
 
@@ -495,21 +476,18 @@ def resistor(name, w, l, segments=1, ends=("a", "b"), links="met1"):
 
 # MIM CAPACITOR
 
-def mim(name, side, top="top", bottom="bottom", inset=0.1, stub=None):
+def mim(name, side, top="top", bottom="bottom", inset=0.1, strip=None):
     """cap_mim_m3_1 with capm at (0, 0)-(side, side); met3 reaches 0.2 beyond it and met4
-    stays inset inside it, or with stub = (y, length), only a 0.5 um met4 stub of that length
-    reaches in from the inset at x = side."""
+    stays inset inside it, or with strip, only a 0.5 um met4 strip crosses it at y = strip."""
     dev = Device(name)
     dev.box("capm", 0, 0, side, side)
     dev.pin(bottom, "met3", dev.box("met3", -0.2, -0.2, side + 0.2, side + 0.2))
-    if stub is None:
+    if strip is None:
         dev.cuts("via3", inset + 0.1, inset + 0.1, side - inset - 0.1, side - inset - 0.1, 0.2, 0.4)
         dev.pin(top, "met4", dev.box("met4", inset, inset, side - inset, side - inset))
     else:
-        y, length = stub
-        x0, x1 = side - inset - length, side - inset
-        dev.cuts("via3", x0 + 0.1, y - 0.1, x1 - 0.1, y + 0.1, 0.2, 0.4)
-        dev.pin(top, "met4", dev.box("met4", x0, y - 0.25, x1, y + 0.25))
+        dev.cuts("via3", inset + 0.1, strip - 0.1, side - inset - 0.1, strip + 0.1, 0.2, 0.4)
+        dev.pin(top, "met4", dev.box("met4", inset, strip - 0.25, side - inset, strip + 0.25))
     dev.width = side
     return dev
 
@@ -673,21 +651,17 @@ class Frame:
 
 
 # CORE
-# The Q cell sits over its two bank columns and the I cell is its mirror image about the
-# horizontal axis above it, so the load rows face each other across the axis and the
-# coupling wires stay short.
 
+AXIS = 23.0            # cell axes at -AXIS (I) and +AXIS (Q), one bank column pitch
 COLUMN = 23.0          # bank column pitch, 3 um between MIMs
-SPINE = {"foot": 0.8, "src": 3.0, "timing": 2.2, "gate": 2.2, "rail": 3.6, "tail_gate": 4.8}   # m3 spines from a cell axis
-LINE = 0.8             # lines under a cell
-MIM_INSET = 0.1        # coupling MIM met4 stub inset from the plate edge, via3 0.2 inside the capm
-STUB = 0.8             # coupling MIM met4 stub length, two via3
-LOW_LINES = ["vdd", "rf_tail", "en", "vss", "vbp_load", "en_n", "hold"]
-HEAD_GAP = 1.0         # NMOS rows to the header halves
-TRACK_PITCH = 1.0      # load tracks at the axis
-RISER_STEP = 1.0       # the I cell's coupling risers stand this much further out than the Q cell's
-SIDE_PITCH = 0.5       # risers that join the two halves
-BANK_NETS = ["vss", "bypass", "wtrim", "bypass_n", "wtune", "vb_trim1", "vb_trim2", "vb_trim3", "vb_tune"]
+ROW = 22.6             # bank row pitch, with the row lines in the 2.6 um between MIMs
+SPINE = {"lo": 0.8, "src": 2.2, "gate": 2.2, "rail": 3.6}   # m3 spines from a cell axis
+TRACK = 3.0            # load channel pitch, wide to keep the load nets apart
+LINE = 0.8             # lines above and below the cells
+MIM_INSET = 0.6        # coupling MIM met4 strip inset from the plate edges
+LOW_LINES = ["rf_tail", "en", "vss", "vbp_load", "en_n", "hold"]
+HIGH_LINES = ["en_n", "vdd"]
+CHANNEL = ["load_in", "load_ip", "load_qp", "load_qn"]   # load tracks, bottom first
 
 # BANK UNIT
 # In um from the lower left corner of its capm. The gate node leaves by a tab on the side of
@@ -702,8 +676,8 @@ SWITCH_DROP = 1.5                  # strip's well to the bypass switches, past 1
 LINES_DROP = 1.3                   # top of the switches to the first line under them
 SWITCH_LINES = ["bias", "vss", "bypass", "bypass_n"]   # under the switches, top first
 ROW_GAP_BANK = 2.0                 # last line to the bottom plate of the next row
-JOIN = 0.5                         # met4 joining the top plates of a column
-
+JOIN = 1.0                         # met4 joining the top plates of a column
+RISERS = {"bypass": 2 * COLUMN + 0.75, "bypass_n": 2 * COLUMN + 1.5, "vss": 2 * COLUMN + 2.0}
 
 
 def pair_islands(a, b):
@@ -716,11 +690,10 @@ def pair_islands(a, b):
 
 
 def shared_source_island(a, b):
-    """One diffusion for two devices with a common source, a's fingers on the left and b's
-    on the right, so that the two halves are mirror images."""
+    """One diffusion for two devices with a common source, drains in ABBA order."""
     count = a["nf"] // 2
     island = [a["nets"][2]]
-    for letter in "A" * count + "B" * count:
+    for letter in ("ABBA" * count)[:2 * count]:
         drain, gate, source = (a if letter == "A" else b)["nets"][:3]
         island += [gate, drain, gate, source]
     return island
@@ -739,19 +712,18 @@ def met2_pins(placed, net):
     return [(layer, box) for layer, box in placed.pins.get(net, []) if layer in ("met2", "bar")]
 
 
-def draw_cell(top, devices, cell, lines):
-    """One oscillator-mixer cell about x = 0, drawn as the Q cell stands: NMOS rows, header
-    halves beside them, PMOS loads and their resistors, coupling MIMs beside the load row and
-    the cell's own half of the load channel above it, wired as the coupling MIMs of the table
-    run. Returns what the core joins to its lines and banks."""
-    frame = Frame(top, 0.0, 1)
+def draw_cell(top, devices, cell, axis, sign, lines):
+    """One oscillator-mixer cell: NMOS rows, PMOS loads and their resistors, coupling MIMs,
+    header, hold switches and timing MIM. Returns what the core joins to its lines, load
+    channel and banks."""
+    frame = Frame(top, axis, sign)
     half = {-1: cell + "p", 1: cell + "n"}
     lo = {s: f"lo_{h}" for s, h in half.items()}
     src = {s: f"if_{h}" for s, h in half.items()}
     load = {s: f"load_{h}" for s, h in half.items()}
     tail, foot, rail = f"tail_{cell}", f"foot_{cell}", f"rail_{cell}"
     men, mt, s1, s2, m1, m2 = (devices[f"{role}_{cell}"] for role in ("men", "mt", "s1", "s2", "m1", "m2"))
-    info = {"lo": {}, "if": {}, "columns": {}}
+    info = {"high": [], "taps": [], "risers": [], "gates": {}, "lo": {}, "if": {}, "columns": {}}
     placed = {}
 
     def pins(name, net):
@@ -761,15 +733,16 @@ def draw_cell(top, devices, cell, lines):
         return [("met2", lines[net])]
 
     def outer(box, side):
-        """The end of a pin box towards the given side of the cell."""
-        return max(box[0], box[2]) if side > 0 else min(box[0], box[2])
+        """The end of a pin box towards the given side of the cell, in the cell's own x."""
+        ends = [(x - axis) * sign for x in (box[0], box[2])]
+        return max(ends) if side > 0 else min(ends)
 
     # NMOS ROWS
     rows = [
         ("men", men, [fingers(*men["nets"][:3], men["nf"])], {"en": "bottom"}, None),
-        ("mt", mt, [fingers(*mt["nets"][:3], mt["nf"])], {"rf_tail": "bottom"}, None),
-        ("sw", s1, [shared_source_island(s1, s2)], {lo[-1]: "bottom", lo[1]: "bottom"},
-         [None, src[-1], tail, src[1]]),
+        ("mt", mt, [fingers(*mt["nets"][:3], mt["nf"])], {"rf_tail": "both"}, None),
+        ("sw", s1, [shared_source_island(s1, s2)], {lo[-1]: "top", lo[1]: "bottom"},
+         [None, src[-1], tail, src[1], None]),
         ("pair", m1, pair_islands(m1, m2), {lo[1]: "top", lo[-1]: "bottom"}, [None, src[-1], src[1], None]),
     ]
     combs = {lo[-1]: "bottom", lo[1]: "top"}
@@ -778,7 +751,7 @@ def draw_cell(top, devices, cell, lines):
     y = 0.0
     for name, device, islands, bars, straps in rows:
         dev = row_of(f"{name}_{cell}", device, islands, bars, "vss", span=span, straps=straps,
-                     combs=combs if name == "pair" else None, lean=True, bands=True)
+                     combs=combs if name == "pair" else None, lean=name in ("sw", "pair"))
         y -= dev.rows[0]
         placed[name] = frame.put(dev, -dev.width / 2, y)
         y += dev.rows[1]
@@ -797,26 +770,27 @@ def draw_cell(top, devices, cell, lines):
     lo_y = centre(placed["load"].pin(lo[-1]))[1]
     info["load_top"] = pmos_y + pmos.rows[1]
 
+    # LOAD CHANNEL
+    tracks = [pmos_y + pmos.rows[1] + 1.6 + k * TRACK for k in range(len(CHANNEL))]
+    info["tracks"] = tracks
+    rail_y = tracks[-1] + 1.6
+
     # LOAD RESISTORS
     rl_device = devices[f"rl_{half[-1]}"]
     rl = resistor(f"rl_{cell}", rl_device["w"], rl_device["l"], ends=("lo", "rail"))
     rl_x = pmos.width / 2 + 0.88
     rl_y = lo_y - 0.3
-    rl_heads, lo_heads = [], {}
+    rl_heads = []
     for s in (-1, 1):
         resistor_placed = frame.put(rl, -rl_x - rl.width if s < 0 else rl_x, rl_y, mirrored=s > 0)
         x = s * (rl_x + rl.width / 2)
         frame.stack(x, lo_y, "met1", "met2")
-        ends = [s * x, outer(placed["load"].pin(lo[s]), s) * s - 0.2, rl_x + 0.1]
-        lo_heads[s] = frame.hwire("met2", s * min(ends), s * max(ends), lo_y, 0.37)
+        frame.hwire("met2", x, outer(placed["load"].pin(lo[s]), s) - s * 0.2, lo_y, STRAP)
         rl_heads.append((x, resistor_placed.pin("rail")))
     edge = rl_x + rl.width
-    lo_x = rl_x + 0.3     # drain spines at the edge of the NMOS rows, up to the resistor's lo head
-    rail_x = edge + 1.075          # as far from the drain spine as the vbp_load spine allows
-    rail_y = centre(rl_heads[0][1])[1]
-    rail_line = frame.hwire("met2", -rail_x - 0.25, rail_x + 0.25, rail_y, 0.5)
-    for x, head_box in rl_heads:
-        via_stack(top, x, rail_y, "met1", "met2")
+    rail_line = frame.hwire("met2", -edge, edge, rail_y, 0.5)
+    for x, head in rl_heads:
+        frame.spine(x, [("met1", head), ("met2", rail_line)])
 
     # GATE RESISTORS
     res_x = edge + 1.6
@@ -829,101 +803,67 @@ def draw_cell(top, devices, cell, lines):
         frame.hwire("met2", outer(placed["load"].pin(load[s]), s) - s * 0.2, rc_x, bus_y, STRAP)
         frame.stack(rc_x, bus_y, "met1", "met2")
         frame.spine(rc_x, [("met1", bias.pin("vbp_load"))] + line("vbp_load"))
+        info["gates"][load[s]] = (frame.x(s * SPINE["gate"]), pins("load", load[s])[0])
     rc_edge = res_x + res.width / 2 + 0.2
 
     # COUPLING MIMS
-    # Each MIM sits beside the drain that drives it, with its top plate contacted by a short met4
-    # stub at its inner edge, because Magic counts all met4 over the plate as lo to load.
+    # Each MIM sits beside the drain that drives it, so the lo net stays inside the cell and
+    # the long wire is the far cell's load gate. The lo wire crosses the top plate as a met4
+    # strip over one row of via3, because Magic counts all met4 over the plate as lo to load.
     cap_in = rc_edge + 1.6
-    cap_top = snap(rail_y + 0.25)
+    cap_top = tracks[0] - 0.8
     for s in (-1, 1):
         cc = next(name for name, device in devices.items()
                   if device["model"] == "cap_mim_m3_1" and device["nets"][0] == lo[s])
         size = devices[cc]["w"]
-        plate = mim(f"{cc}_mim", size, inset=MIM_INSET, stub=(snap(lo_y - (cap_top - size)), STUB))
+        plate = mim(f"{cc}_mim", size, inset=MIM_INSET, strip=lo_y - (cap_top - size))
         frame.put(plate, cap_in if s > 0 else -cap_in - size, cap_top - size, mirrored=s > 0)
-        frame.stack(s * lo_x, lo_y, "met3", "met4")
-        info["lo"][lo[s]] = frame.hwire("met4", s * lo_x, s * (cap_in + MIM_INSET + STUB), lo_y, 0.5)
+        lo_x = s * SPINE["lo"]
+        frame.stack(lo_x, lo_y, "met3", "met4")
+        info["lo"][lo[s]] = frame.hwire("met4", lo_x, s * (cap_in + 1.0), lo_y, 0.5)
+        riser_x = cap_in + size - 0.5 if s > 0 else -cap_in - 0.5   # the edge towards the other cell
+        frame.vwire("met3", riser_x, cap_top, tracks[-1] + 0.25, 0.4)
+        info["risers"].append((devices[cc]["nets"][1], frame.x(riser_x)))
 
     # HEADER
-    # Two halves of eight fingers beside the NMOS rows, just under the gate resistors, so that
-    # nothing stands between the load row and the axis and the rail riser stays short.
     head = devices[f"head_{cell}"]
-    head_half = dict(head, w=head["w"] / 2, nf=head["nf"] // 2)
-    header = row_of(f"head_{cell}", head_half, [fingers(rail, "en_n", "vdd", head_half["nf"])], {"en_n": "bottom"},
-                    "vdd", straps=[rail, "vdd"], bands=True)
-    head_x = span / 2 + HEAD_GAP
-    head_y = min(cap_top - size - 0.5, res_y - 0.4) - header.rows[1]
-    for s in (-1, 1):
-        placed[("head", s)] = frame.put(header, head_x if s > 0 else -head_x - header.width, head_y, mirrored=s > 0)
-
-    # LOAD CHANNEL
-    # Each cell carries the tracks of its own two loads between its load row and the axis.
-    # A MIM's riser crosses the axis to the other cell's track, so every coupling wire is a
-    # riser, a track of one length and a gate spine, and the two met3 parts add up alike.
-    # A straight coupling (p to p) rises at reach_q and a crossed one at reach_i, so that the
-    # two cells' risers pass each other.
-    low = cap_top + 1.6          # a riser that ends here keeps 1.34 um from the capm below
-    level = {-1: low, 1: low + TRACK_PITCH}
-    axis = snap(level[1] + 0.75)
-    reach_q, reach_i = cap_in + 0.5, cap_in + 0.5 + RISER_STEP
-    length = reach_i + SPINE["gate"]
-    couplings = [device["nets"] for device in devices.values()
-                 if device["model"] == "cap_mim_m3_1" and device["nets"][1].startswith("load_")]
-
-    def side(net):
-        return 1 if net.endswith("n") else -1
-
-    for s in (-1, 1):
-        gate_x = s * SPINE["gate"]
-        feeder = next(lo_net for lo_net, load_net in couplings if load_net == load[s])
-        if side(feeder) == s:
-            ends = (s * reach_q, s * reach_q - s * length)
-        else:
-            ends = (gate_x, -s * reach_i)
-        track = hwire(top, "met2", min(ends) - 0.2, max(ends) + 0.2, level[s], 0.2)
-        spine(top, gate_x, [("bar", placed["load"].pin(load[s], "bar")), ("met2", track)])
-        target = side(next(load_net for lo_net, load_net in couplings if lo_net == lo[s]))
-        riser_x = s * (reach_q if target == s else reach_i)
-        tip = 2 * axis - level[target]
-        vwire(top, "met3", riser_x, cap_top - 0.5, tip + 0.2, 0.4)
-        via_stack(top, riser_x, tip, "met2", "met3", pads={"met3": 0.4})
-    info["axis"] = axis
-    info["mim_edge"] = cap_in + size + 0.2
+    header = row_of(f"head_{cell}", head, [fingers(rail, "en_n", "vdd", head["nf"])], {"en_n": "top"}, "vdd",
+                    straps=[rail, "vdd"])
+    header_y = rail_y + 0.55 - header.rows[0]
+    placed["head"] = frame.put(header, -header.width / 2, header_y)
+    info["top"] = header_y + header.rows[1]
 
     # SPINES
     tail_spine = frame.spine(0, pins("mt", tail) + pins("sw", tail))
     frame.spine(0, pins("men", "en") + line("en"))
     for s in (-1, 1):
-        frame.spine(s * SPINE["foot"], pins("men", foot) + pins("mt", foot))
-        frame.spine(s * SPINE["foot"], pins("men", "vss") + line("vss"))
-        frame.spine(s * SPINE["tail_gate"], pins("mt", "rf_tail") + line("rf_tail"))
-        frame.spine(s * SPINE["rail"], pins("load", rail) + [("met2", rail_line)])
-        head_pins = placed[("head", s)]
-        frame.spine(s * rail_x, met2_pins(head_pins, rail) + [("met2", rail_line)])
-        frame.spine(s * (head_x + 0.45 * header.width), met2_pins(head_pins, "vdd") + line("vdd"))
-        frame.spine(s * (head_x + 0.8 * header.width), met2_pins(head_pins, "en_n") + line("en_n"))
+        frame.spine(s * SPINE["lo"], pins("men", foot) + pins("mt", foot))
+        frame.spine(s * SPINE["lo"], pins("men", "vss") + line("vss"))
+        frame.spine(s * SPINE["rail"], pins("mt", "rf_tail") + line("rf_tail"))
+        frame.spine(s * SPINE["rail"], pins("load", rail) + [("met2", rail_line)] + pins("head", rail))
+        info["high"].append((frame.x(s * SPINE["src"]), pins("head", "vdd"), "vdd"))
+        info["high"].append((frame.x(s * SPINE["lo"]), pins("head", "en_n"), "en_n"))
     info["tail"] = tail_spine
-    up = {s: pins("sw", lo[s]) + pins("pair", lo[s]) + [("met2", lo_heads[s])] for s in (-1, 1)}
-    bottom = min(landing(boxes)[0] for boxes in up.values())
+    up = {s: pins("sw", lo[s]) + pins("pair", lo[s]) + pins("load", lo[s]) for s in (-1, 1)}
+    low = min(landing(boxes)[0] for boxes in up.values())
     for s in (-1, 1):
-        frame.spine(s * lo_x, up[s], span=(bottom, lo_y + 0.25))
+        frame.spine(s * SPINE["lo"], up[s], span=(low, lo_y + 0.25))
 
     # TAP COLUMNS
-    columns = [("vss", placed["men"].pins["vss"]), (rail, placed["load"].pins[rail])]
-    columns += [("vdd", placed[("head", s)].pins["vdd"]) for s in (-1, 1)]
-    for net, shapes in columns:
-        for layer, column in shapes:
+    for name, net in (("men", "vss"), ("load", rail), ("head", "vdd")):
+        for layer, column in placed[name].pins[net]:
             if layer != "met1":
                 continue
             x = centre(column)[0]
-            if net == rail:
+            if net == "vss":
+                target = centre(lines["vss"])[1]
+                vwire(top, "met1", x, target, column[1] + 0.1, 0.26)
+                via_stack(top, x, target, "met1", "met2")
+            elif net == rail:
                 vwire(top, "met1", x, column[3] - 0.1, rail_y, 0.26)
                 via_stack(top, x, rail_y, "met1", "met2")
             else:
-                target = centre(lines[net])[1]
-                vwire(top, "met1", x, target, column[1] + 0.1, 0.26)
-                via_stack(top, x, target, "met1", "met2")
+                info["taps"].append((x, column[3] - 0.1))
 
     # HOLD SWITCHES
     hold = devices[f"hold_{half[-1]}"]
@@ -946,23 +886,20 @@ def draw_cell(top, devices, cell, lines):
         x = s * SPINE["src"]
         turn = frame.box("met4", x - 0.25, y_if - 0.25, x + 0.25, y_if + 0.25)
         frame.spine(x, down[s] + [("met4", turn)], span=(y_if - 0.25, high))
-        drop = s * SPINE["timing"]
-        frame.hwire("met4", drop, s * COLUMN / 2, y_if, 0.5)
+        frame.hwire("met4", x, s * COLUMN / 2, y_if, 1.0)
         if src[s] == ct["nets"][0]:
-            frame.vwire("met4", drop, y_if, ct_top - 0.3, 0.5)
+            frame.vwire("met4", x, y_if, ct_top - 0.3, 0.5)
         else:
-            frame.stack(drop, y_if, "met3", "met4")
-            frame.vwire("met3", drop, y_if, ct_top - 0.1, 0.4)
+            frame.vwire("met3", x, y_if, ct_top - 0.1, 0.4)
         info["if"][src[s]] = turn
-        info["columns"][src[s]] = s * COLUMN / 2
+        info["columns"][src[s]] = frame.x(s * COLUMN / 2)
     info["y_if"] = y_if
     info["ct_bottom"] = ct_top - size
     return info
 
 
-def draw_centre(top, devices, lines, cx, top_y):
-    """The enable inverter and the hold replica beside the Q cell, and the hold MIM under the
-    lines. Returns the MIM's bottom edge."""
+def draw_centre(top, devices, lines, high, top_y):
+    """The enable inverter and the hold replica between the cells, and the hold MIM under the lines."""
     placed = {}
 
     def pins(name, net):
@@ -987,7 +924,7 @@ def draw_centre(top, devices, lines, cx, top_y):
     for name, device, islands, bars, options in rows:
         dev = row_of(f"{name}_row", device, islands, bars, "vss", span=span, **options)
         y -= dev.rows[0]
-        placed[name] = Placed(top, dev, cx - dev.width / 2, y)
+        placed[name] = Placed(top, dev, -dev.width / 2, y)
         y += dev.rows[1]
 
     # PMOS ROW
@@ -996,42 +933,39 @@ def draw_centre(top, devices, lines, cx, top_y):
     island = ["vdd", "en", "en_n", "en", "vdd", "vss", "rep_rail"]
     pmos = row_of("centre_p", invp, [island], {"en": "bottom", "vss": "top"}, "vdd")
     pmos_y = top_y - pmos.rows[1]
-    placed["pmos"] = Placed(top, pmos, cx - pmos.width / 2, pmos_y)
+    placed["pmos"] = Placed(top, pmos, -pmos.width / 2, pmos_y)
 
     # REPLICA LOAD
     rep = devices["rep_load"]
     res = resistor("rep_load_res", rep["w"], rep["l"], ends=("rep_drain", "rep_rail"))
-    x_rep = cx + 3.75
+    x_rep = 3.75
     load = Placed(top, res, x_rep - res.width / 2, pmos_y - 1.0 - 1.08)
 
-    # VDD CAP
-    # The row's taps meet its vdd strap on a met2 cap above the row.
-    cap_y = placed["pmos"].pin("vdd", "met1")[3] + 0.3
-    columns = [centre(box)[0] for layer, box in placed["pmos"].pins["vdd"] if layer == "met1"]
-    cap = hwire(top, "met2", min(columns) - 0.2, max(columns) + 0.2, cap_y, 0.3)
-    for column in columns:
-        vwire(top, "met1", column, cap_y - 0.4, cap_y, 0.26)
-        via_stack(top, column, cap_y, "met1", "met2")
-
     # SPINES
-    spine(top, cx - 3.0, pins("rep_source", "vss") + pins("invn", "vss") + pins("pmos", "vss") + [("met2", lines["vss"])])
-    spine(top, cx - 1.5, pins("invn", "en") + pins("pmos", "en") + [("met2", lines["en"])])
-    spine(top, cx - 0.75, pins("pmos", "vdd") + [("met2", cap), ("met2", lines["vdd"])])
-    spine(top, cx, pins("invn", "en_n") + pins("pmos", "en_n") + [("met2", lines["en_n"])])
-    spine(top, cx + 1.5, pins("rep_source", "rf_tail") + [("met2", lines["rf_tail"])])
-    spine(top, cx + 2.25, pins("rep_source", "rep_tail") + pins("rep_pair", "rep_tail"))
-    spine(top, cx + 3.0, pins("rep_pair", "hold") + [("met2", lines["hold"])])
+    spine(top, -3.0, pins("rep_source", "vss") + pins("invn", "vss") + pins("pmos", "vss") + [("met2", lines["vss"])])
+    spine(top, -1.5, pins("invn", "en") + pins("pmos", "en") + [("met2", lines["en"])])
+    spine(top, -0.75, pins("pmos", "vdd") + [("met2", high["vdd"])])
+    spine(top, 0.0, pins("invn", "en_n") + pins("pmos", "en_n") + [("met2", lines["en_n"]), ("met2", high["en_n"])])
+    spine(top, 1.5, pins("rep_source", "rf_tail") + [("met2", lines["rf_tail"])])
+    spine(top, 2.25, pins("rep_source", "rep_tail") + pins("rep_pair", "rep_tail"))
+    spine(top, 3.0, pins("rep_pair", "hold") + [("met2", lines["hold"])])
     spine(top, x_rep, pins("rep_pair", "rep_drain") + [("met1", load.pin("rep_drain"))])
     spine(top, x_rep, [("met1", load.pin("rep_rail"))] + pins("pmos", "rep_rail"))
+    vdd_y = centre(high["vdd"])[1]
+    for layer, column in placed["pmos"].pins["vdd"]:
+        if layer == "met1":
+            x = centre(column)[0]
+            vwire(top, "met1", x, column[3] - 0.1, vdd_y, 0.26)
+            via_stack(top, x, vdd_y, "met1", "met2")
 
     # HOLD MIM
     side = devices["chold"]["w"]
     hold_y, vss_y = centre(lines["hold"])[1], centre(lines["vss"])[1]
     cap_top = hold_y - 0.25 - 1.6
-    Placed(top, mim("chold_mim", side), cx - side / 2, cap_top - side)
-    via_stack(top, cx + 3.0, hold_y, "met2", "met4")
-    vwire(top, "met4", cx + 3.0, hold_y, cap_top - 0.3, 0.5)
-    vwire(top, "met3", cx - 3.0, cap_top, vss_y, 0.5)
+    Placed(top, mim("chold_mim", side), -side / 2, cap_top - side)
+    via_stack(top, 3.0, hold_y, "met2", "met4")
+    vwire(top, "met4", 3.0, hold_y, cap_top - 0.3, 0.5)
+    vwire(top, "met3", -3.0, cap_top, vss_y, 0.5)
     return cap_top - side
 
 
@@ -1180,38 +1114,35 @@ def bank_unit(name, units, w, l, res_w, res_l, switches, switch_cells):
 
 
 def draw_banks(top, devices, info, capm_top):
-    """Four rows of bank units under a cell, one column for each of its sources. Returns the
-    lines of the rows by net."""
+    """Four rows of bank units, one column for each source under its own cell half."""
     switch_cells = {}
     for switches in BYPASS.values():
         for _, role, _ in switches:
             if role not in switch_cells:
                 switch_cells[role] = bank_switch(role, *MOS[role][:3])
     side = MIM["bank"]
-    reach = COLUMN + 3.5
-    frame = Frame(top, 0.0, 1)
+    reach = 2 * COLUMN + 3.5
     lines, bottoms = {}, []
     bottom = capm_top - side
     for row, (bank, count, w, l, well, bias) in enumerate(BANKS):
         switches = [(role, gate) for _, role, gate in BYPASS[bank]]
         unit = bank_unit(f"bank_{bank}", count, w, l, *RES["bank"], switches, switch_cells)
         bottoms.append(bottom)
-        for s in (-1, 1):
-            frame.put(unit, s * COLUMN / 2 - side / 2, bottom, mirrored=s > 0)
+        for cell, axis, sign in (("i", -AXIS, 1), ("q", AXIS, -1)):
+            frame = Frame(top, axis, sign)
+            for s in (-1, 1):
+                frame.put(unit, s * COLUMN / 2 - side / 2, bottom, mirrored=s > 0)
         for net, y in unit.lines.items():
             name = {"well": well, "bias": bias}.get(net, net)
             lines.setdefault(name, []).append(hwire(top, "met2", -reach, reach, bottom + y, LINE_WIDTH))
         bottom += unit.bottom - ROW_GAP_BANK - side
 
     # top plates of a column joined down from the source turn
-    for x in info["columns"].values():
-        vwire(top, "met4", x, info["y_if"], bottoms[-1] + side - 0.5, JOIN)
-    return lines
+    for cell in info.values():
+        for source, x in cell["columns"].items():
+            vwire(top, "met4", x, cell["y_if"], bottoms[-1] + side - 0.5, JOIN)
 
-
-def draw_wells(top, devices, lines):
-    """The well isolation resistors at the ends of the Q cell's rows."""
-    reach = COLUMN + 3.5
+    # well isolation resistors at the ends of the rows
     labels = {}
     ends = (("rwell_trim", "wtrim", "vtrim", -(reach - 1.0)), ("rwell_tune", "wtune", "vtune", reach - 1.0))
     for name, well, port, x in ends:
@@ -1221,22 +1152,40 @@ def draw_wells(top, devices, lines):
         placed = Placed(top, res, x - res.width / 2, well_y - 1.08)
         via_stack(top, x, well_y, "met1", "met2")
         labels[port] = ("met1", placed.pin(port))
-    return labels
+        if len(lines[well]) > 1:
+            riser = x + (1.3 if x < 0 else -1.3)
+            ys = [centre(box)[1] for box in lines[well]]
+            vwire(top, "met1", riser, min(ys) - 0.16, max(ys) + 0.16, 0.29)
+            for y in ys:
+                via_stack(top, riser, y, "met1", "met2")
+    for bank, count, w, l, well, bias in BANKS:
+        labels[bias] = ("met2", lines[bias][0])
+
+    # The bypass, bypass_n and vss lines of the rows meet risers beyond the last column, as
+    # far out as the tuning well's resistor allows, because a riser loads the outer column.
+    joins = {}
+    for net, x in RISERS.items():
+        ys = [centre(box)[1] for box in lines[net]]
+        for y in ys:
+            via_stack(top, x, y, "met1", "met2")
+        joins[net] = (x, min(ys) - 0.16)
+    return labels, joins
 
 
-def draw_one_shot(top, devices, lines, centre_x, mim_x, risers):
-    """The settling one-shot beside the Q cell: the NOR and buffers over the lines, the delay
-    resistor beside them from en up and the delay MIM above it. The buffer outputs join the
-    bank risers."""
+def draw_one_shot(top, devices, lines, high, joins, turn, line_end, mim_x):
+    """The settling one-shot beyond the Q cell: the delay MIM beside the lines above the cells,
+    the delay resistor along the edge from en up to it, and the NOR and buffers between, whose
+    outputs go down to the bank risers and turn onto them at y = turn."""
+    reach = 2 * COLUMN + 3.5
+    centre_x = AXIS + 19.5
     placed = {}
-    line_end = max(box[2] for box in lines.values())
 
     def pins(name, net):
         return met2_pins(placed[name], net)
 
     def extend(net, x):
         y = centre(lines[net])[1]
-        return hwire(top, "met2", min(line_end, x) - 0.1, max(line_end, x) + 0.2, y, 0.5)
+        return hwire(top, "met2", line_end - 0.1, x + 0.2, y, 0.5)
 
     # NMOS AND PMOS ROWS
     rows = [
@@ -1250,7 +1199,7 @@ def draw_one_shot(top, devices, lines, centre_x, mim_x, risers):
          {"pulse": "bottom", "bypass_n": "top"}, "vdd", dict(straps=["vdd", "bypass_n", "bypass"])),
     ]
     span = max(row_of("probe", *row[1:5], **row[5]).width for row in rows) + 0.2
-    y = centre(lines[LOW_LINES[0]])[1] + 0.6
+    y = centre(lines["rf_tail"])[1] + 0.6
     for name, device, islands, bars, tap_net, options in rows:
         dev = row_of(f"{name}_row", device, islands, bars, tap_net, span=span, **options)
         y += {"nor_p": 0.5, "buffer_p": 0.65}.get(name, 0.0)
@@ -1258,20 +1207,20 @@ def draw_one_shot(top, devices, lines, centre_x, mim_x, risers):
         placed[name] = Placed(top, dev, centre_x - dev.width / 2, y)
         y += dev.rows[1]
 
-    # DELAY RESISTOR AND MIM
+    # DELAY MIM AND RESISTOR
+    side = MIM["delay"]
+    mim_y = high["vdd"][3] - 0.2 - side
+    Placed(top, mim("cdly_mim", side), mim_x, mim_y)
     device = devices["rdly"]
     res = resistor("rdly_res", device["w"], device["l"], ends=("en", "dly"))
     en_y = centre(lines["en"])[1]
-    res_x, res_y = centre_x + span / 2 + 1.2, en_y - (HEAD + 0.08) / 2
-    mim_y = res_y + res.length + 1.0
+    res_x, res_y = reach - 0.7, en_y - (HEAD + 0.08) / 2
+    if res_y + res.length > mim_y - 1.0:
+        raise ValueError("the delay resistor runs into its MIM")
     res = Placed(top, res, res_x - res.width / 2, res_y)
     extend("en", res_x)
     via_stack(top, res_x, en_y, "met1", "met2")
     dly_y = centre(res.pin("dly"))[1]
-    side = MIM["delay"]
-    if not mim_x + 0.5 <= res_x <= mim_x + side - 0.5:
-        raise ValueError("the delay MIM misses its resistor")
-    Placed(top, mim("cdly_mim", side), mim_x, mim_y)
     via_stack(top, res_x, dly_y, "met1", "met4")
     vwire(top, "met4", res_x, dly_y, mim_y + 0.5, 0.5)
 
@@ -1280,26 +1229,29 @@ def draw_one_shot(top, devices, lines, centre_x, mim_x, risers):
     spine(top, x["en_n"], pins("nor_n", "en_n") + pins("nor_p", "en_n") + [("met2", extend("en_n", x["en_n"]))])
     pulse = spine(top, x["pulse"], pins("nor_n", "pulse") + pins("nor_p", "pulse") + pins("buffer_n", "pulse")
                   + pins("buffer_p", "pulse"))
-    spine(top, x["vss"], pins("nor_n", "vss") + pins("buffer_n", "vss") + [("met2", extend("vss", x["vss"]))])
+    vss = pins("nor_n", "vss") + pins("buffer_n", "vss") + [("met2", extend("vss", joins["vss"][0]))]
+    spine(top, x["vss"], vss)
     dly = pins("nor_n", "dly") + pins("nor_p", "dly")
     spine(top, x["dly"], dly, span=(landing(dly)[0], dly_y + 0.2))
     hwire(top, "met3", x["dly"] - 0.2, res_x, dly_y, 0.4)
     labels = {"pulse": ("met3", pulse)}
     for net in ("bypass_n", "bypass"):
+        riser_x, bottom = joins[net]
         boxes = pins("buffer_n", net) + pins("buffer_p", net)
-        labels[net] = ("met3", spine(top, risers[net], boxes))
-        for _, box in boxes:
-            via_stack(top, risers[net], centre(box)[1], "met1", "met2")
-
-    # the MIM's bottom plate reaches over to the vss riser
-    plate_y = mim_y + 1.0
-    hwire(top, "met3", mim_x + side, risers["vss"] + 0.25, plate_y, 0.5)
-    via_stack(top, risers["vss"], plate_y, "met1", "met3", pads={"met3": 0.5})
+        labels[net] = ("met3", spine(top, riser_x, boxes, span=(turn - 0.25, landing(boxes)[1])))
+        via_stack(top, riser_x, turn, "met1", "met3", pads={"met3": 0.4})
+        vwire(top, "met1", riser_x, bottom, turn, 0.26)
+    # the vss riser goes on up to the MIM's bottom plate, away from the coupling MIM below it
+    riser_x, bottom = joins["vss"]
+    plate_y = mim_y - 0.35
+    vwire(top, "met1", riser_x, bottom, plate_y, 0.26)
+    via_stack(top, riser_x, centre(lines["vss"])[1], "met1", "met2")
+    via_stack(top, riser_x, plate_y, "met1", "met3", pads={"met3": 0.5})
 
     # TAP COLUMNS AND VDD
     # The PMOS rows stand apart because their tap contacts would come 0.17 um close, so
     # their wells and tap columns are bridged. Their taps meet the vdd spine on a met2 cap
-    # above the rows, and the spine goes down to the vdd line.
+    # above the rows, from which vdd rises under the delay MIM to the line above the cells.
     lower, upper = (placed[name] for name in ("nor_p", "buffer_p"))
     for (layer, low), (_, high_box) in zip(lower.pins["vdd"], upper.pins["vdd"]):
         if layer == "met1":
@@ -1317,81 +1269,82 @@ def draw_one_shot(top, devices, lines, centre_x, mim_x, risers):
     for column in columns:
         vwire(top, "met1", column, cap_y - 0.4, cap_y, 0.26)
         via_stack(top, column, cap_y, "met1", "met2")
-    spine(top, x["vdd"], pins("nor_p", "vdd") + pins("buffer_p", "vdd") + [("met2", cap), ("met2", extend("vdd", x["vdd"]))])
+    spine(top, x["vdd"], pins("nor_p", "vdd") + pins("buffer_p", "vdd") + [("met2", cap)])
+    vdd_y = centre(high["vdd"])[1]
+    vwire(top, "met2", x["vdd"], cap_y, vdd_y, 0.3)
+    hwire(top, "met2", line_end - 0.1, x["vdd"] + 0.15, vdd_y, 0.5)
     return labels
 
 
 def draw_core():
     devices = table()
     top = Device("qvco_core")
-    reach = COLUMN + 3.5
-    side_x = [-(reach + 1.5 + k * SIDE_PITCH) for k in range(len(LOW_LINES))]
+    cells = (("i", -AXIS, 1), ("q", AXIS, -1))
 
-    # HALVES
-    halves = {}
-    for cell in "qi":
-        half = Device(f"half_{cell}")
-        lines = {net: hwire(half, "met2", min(side_x) - 0.3, reach, -0.6 - n * LINE, 0.5)
-                 for n, net in enumerate(LOW_LINES)}
-        halves[cell] = dict(device=half, lines=lines, info=draw_cell(half, devices, cell, lines))
-    lines, info = halves["q"]["lines"], halves["q"]["info"]
-    axis = info["axis"]
+    # LINES UNDER THE CELLS
+    width = AXIS + 12.0
+    lines = {net: hwire(top, "met2", -width, width, -0.6 - n * LINE, 0.5) for n, net in enumerate(LOW_LINES)}
 
-    def flip(box):
-        return (box[0], snap(2 * axis - box[3]), box[2], snap(2 * axis - box[1]))
+    # CELLS
+    info = {cell: draw_cell(top, devices, cell, axis, sign, lines) for cell, axis, sign in cells}
+    first = info["i"]
+
+    # LINES ABOVE THE CELLS
+    high = {net: hwire(top, "met2", -width, width, first["top"] + 0.6 + n * LINE, 0.5)
+            for n, net in enumerate(HIGH_LINES)}
+    vdd_y = centre(high["vdd"])[1]
+    for cell in info.values():
+        for x, boxes, net in cell["high"]:
+            spine(top, x, boxes + [("met2", high[net])])
+        for x, y in cell["taps"]:
+            vwire(top, "met1", x, y, vdd_y, 0.26)
+            via_stack(top, x, vdd_y, "met1", "met2")
+
+    # LOAD CHANNEL
+    # Every track is drawn as long as the longest one and every riser and gate spine crosses
+    # the whole channel, so the four coupling wires are alike.
+    ends = {net: [x for cell in info.values() for found, x in cell["risers"] if found == net] +
+            [cell["gates"][net][0] for cell in info.values() if net in cell["gates"]] for net in CHANNEL}
+    length = max(max(xs) - min(xs) for xs in ends.values()) + 0.6
+    reach = max(abs(x) for xs in ends.values() for x in xs) + 0.3
+    tracks = {}
+    for net, y in zip(CHANNEL, first["tracks"]):
+        middle = (max(ends[net]) + min(ends[net])) / 2
+        x0 = min(max(middle - length / 2, -reach), reach - length)
+        tracks[net] = hwire(top, "met2", x0, x0 + length, y, 0.2)
+    ceiling = first["tracks"][-1] + 0.25
+    for cell in info.values():
+        for net, x in cell["risers"]:
+            via_stack(top, x, centre(tracks[net])[1], "met2", "met3", pads={"met3": 0.4})
+        for net, (x, bar) in cell["gates"].items():
+            spine(top, x, [bar, ("met2", tracks[net])], span=(centre(bar[1])[1] - 0.25, ceiling))
 
     # CENTRE AND BANKS
-    centre_x = -(info["mim_edge"] + 5.3)
-    chold_bottom = draw_centre(top, devices, lines, centre_x, info["load_top"])
-    capm_top = min(info["ct_bottom"], chold_bottom) - 0.2 - 1.34 - 0.5
-    for half in halves.values():
-        half["banks"] = draw_banks(half["device"], devices, half["info"], capm_top)
-    top.cell.add(gdstk.Reference(halves["q"]["device"].cell, (0, 0)))
-    top.cell.add(gdstk.Reference(halves["i"]["device"].cell, (0, 2 * axis), x_reflection=True))
+    chold_bottom = draw_centre(top, devices, lines, high, first["load_top"])
+    capm_top = min(first["ct_bottom"], chold_bottom) - 0.2 - 1.34 - 0.5
+    labels, joins = draw_banks(top, devices, info, capm_top)
 
-    # LINES JOINED BETWEEN THE HALVES
-    for x, net in zip(side_x, LOW_LINES):
-        y = centre(lines[net])[1]
-        for level in (y, 2 * axis - y):
-            via_stack(top, x, level, "met1", "met2")
-        vwire(top, "met1", x, y - 0.16, 2 * axis - y + 0.16, 0.26)
-
-    # ONE-SHOT AND BANK RISERS
-    # Magic wants 1.34 um from a capm to any other met3: the delay MIM keeps it from the I
-    # cell's coupling MIM beside it.
-    mim_x = info["mim_edge"] + 1.45
-    first = max(reach + 1.0, mim_x + MIM["delay"] + 1.0)
-    risers = {net: first + k * SIDE_PITCH for k, net in enumerate(BANK_NETS)}
-    labels = draw_one_shot(top, devices, lines, info["mim_edge"] + 0.6 + 2.8, mim_x, risers)
-    rows = {net: halves["q"]["banks"][net] + [flip(box) for box in halves["i"]["banks"][net]] for net in BANK_NETS}
-    rows["vss"].append(lines["vss"])
-    for net, x in risers.items():
-        levels = []
-        for box in rows[net]:
-            y = centre(box)[1]
-            hwire(top, "met2", box[2] - 0.1, x + 0.2, y, box[3] - box[1])
-            via_stack(top, x, y, "met1", "met2")
-            levels.append(y)
-        vwire(top, "met1", x, min(levels) - 0.16, max(levels) + 0.16, 0.26)
+    # ONE-SHOT
+    # Magic wants 1.34 um from a capm to any other met3: the delay MIM keeps it from the Q
+    # cell's outer coupling riser, and the one-shot's met3 from the first bank row.
+    mim_x = max(x for _, x in info["q"]["risers"]) + 0.2 + 1.4
+    labels.update(draw_one_shot(top, devices, lines, high, joins, capm_top + 1.6, width, mim_x))
 
     # LABELS
-    labels.update(draw_wells(top, devices, halves["q"]["banks"]))
-    for net in ("vdd", "rf_tail", "en", "vss", "vbp_load", "hold"):
+    for net in ("rf_tail", "en", "vss", "hold"):
         labels[net] = ("met2", lines[net])
-    for bank, count, w, l, well, bias in BANKS:
-        labels[bias] = ("met2", halves["q"]["banks"][bias][0])
-    for cell, half in halves.items():
-        moved = flip if cell == "i" else (lambda box: box)
-        labels.update({net: ("met4", moved(box)) for net, box in half["info"]["lo"].items()})
-        labels.update({net: ("met4", moved(box)) for net, box in half["info"]["if"].items()})
-        labels[f"tail_{cell}"] = ("met3", moved(half["info"]["tail"]))
+    labels["vbp_load"] = ("met2", lines["vbp_load"])
+    labels["vdd"] = ("met2", high["vdd"])
+    for cell, _, _ in cells:
+        labels.update({net: ("met4", box) for net, box in info[cell]["lo"].items()})
+        labels.update({net: ("met4", box) for net, box in info[cell]["if"].items()})
+        labels[f"tail_{cell}"] = ("met3", info[cell]["tail"])
     missing = [net for net in PORTS + PROBES if net not in labels]
     if missing:
         raise ValueError(f"no label for {missing}")
     for net in PORTS + PROBES:
         layer, box = labels[net]
         top.label(layer, net, *centre(box))
-    top.cell.flatten()
     return top
 
 
