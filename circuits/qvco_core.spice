@@ -19,17 +19,17 @@ xbufp2 bypass bypass_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 a
 xbufn2 bypass bypass_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * CELL I
-xhead_i rail_i en_n vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=4.64 ps=15.22 $ about 22 mV at 1.4 mA. The header cuts the drain current in power-down so that the sources can be held
-xrl_ip rail_i lo_ip vss sky130_fd_pr__res_high_po w=1.41 l=1.6 $ about 600 ohm at 1.4 mA, which sets the drain common mode and about 0.8 V of swing
+xhead_i rail_i en_n vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=4.64 ps=15.22 $ cuts the drain current in power-down so that the sources can be held
+xrl_ip rail_i lo_ip vss sky130_fd_pr__res_high_po w=1.41 l=1.6 $ about 600 ohm, sets the drain common mode. Each drain swings 0.52 V peak to peak at tt
 xrl_in rail_i lo_in vss sky130_fd_pr__res_high_po w=1.41 l=1.6
-xml_ip lo_ip load_ip rail_i rail_i sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74 $ about 40 uA, a weak shunt whose gate carries the coupling
+xml_ip lo_ip load_ip rail_i rail_i sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74 $ a weak shunt whose gate carries the coupling
 xml_in lo_in load_in rail_i rail_i sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74
-xm1_i lo_ip lo_in if_ip vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=8 ad=2.9 as=3.62 pd=2.32 ps=7.9 $ 0.7 mA balanced, gm/ID 10, gm RL about 4
+xm1_i lo_ip lo_in if_ip vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=8 ad=2.9 as=3.62 pd=2.32 ps=7.9 $ 0.43 mA mean at tt (0.36 mA at ss, 0.52 mA at ff)
 xm2_i lo_in lo_ip if_in vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=8 ad=2.9 as=3.62 pd=2.32 ps=7.9
-xs1_i if_ip lo_ip tail_i vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=2.175 pd=1.16 ps=6.74 $ each switch on its own side, driven by its own drain. Half the pair's width, because wider switches lose gain
+xs1_i if_ip lo_ip tail_i vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=2.175 pd=1.16 ps=6.74 $ each switch on its own side, driven by its own drain. Regular threshold, so it is off for a quarter of each cycle at every corner, where an lvt switch never turns off at ff
 xs2_i if_in lo_in tail_i vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=2.175 pd=1.16 ps=6.74
-xmt_i tail_i rf_tail foot_i vss sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=20 ad=7.25 as=7.97 pd=5.8 ps=11.4 $ 10:1 mirror of the tail reference and the RF transconductor, 1.4 mA, gm about 14 mS
-xmen_i foot_i en vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=10 ad=4.35 as=5.22 pd=2.9 ps=9.48 $ about 15 mV at 1.4 mA
+xmt_i tail_i rf_tail foot_i vss sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=20 ad=7.25 as=7.97 pd=5.8 ps=11.4 $ the RF transconductor, 0.87 mA and 6.3 mS at tt (0.71 mA at ss, 1.04 mA at ff). Its drain sits 0.1 to 0.6 V below the reference diode's, so the l=0.15 device carries about 60 % of the 10:1 copy
+xmen_i foot_i en vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=10 ad=4.35 as=5.22 pd=2.9 ps=9.48
 xct_i if_ip if_in sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 50 fF. The MOSCap banks give most of the timing capacitance
 xhold_ip if_ip en_n hold vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ closed in power-down, so en moves no charge through the bank capacitors
 xhold_in if_in en_n hold vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
