@@ -1314,3 +1314,439 @@ Simulation time after the change
    run instead of 60 ns, 70 ns for the chain's runs instead of 100 ns and
    100 ns for the start-up run instead of 450 to 650 ns. With the
    one-shot's starting guess 3 transients needed a second solver try.
+
+Gain on the extracted core
+--------------------------
+
+The drawn core lost about 4 dB of conversion gain against its schematic, and
+ff lost another 3 dB against tt. Before changing the core we took the
+extracted receiver apart with current probes. Every run in this section is a
+*scratch* transient of the whole receiver with Magic's netlist of the core
+(commit aaeb278 unless a change is named), a -60 dBm tone 40 MHz above the LO
+read from a 30 ns run without it, and 0 V sources in series with the tail,
+switch and pair fingers of both cells. Figures are fitted over the last two
+IF periods of a 70 ns run. The codes are those that the CI run of commit
+bb35390 trimmed to (37, 48 and 29 at tt, ss and ff, vtune 0.9, 0.817 and
+0.927 V), and the chain's gain falls by about 1.45 dB for every 10 % that the
+LO rises at a fixed circuit, so variants are compared at the same LO,
+interpolated in ln f between two codes.
+
+Where the down-converted current goes
+   Commutation is the IF current out of the switches (the difference of the
+   two switch currents) over 2/pi of the tail's RF current, and the source IF
+   impedance is the source IF voltage over that current.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Schematic tt
+        - Extracted tt
+        - Extracted ss
+        - Schematic ff
+        - Extracted ff
+      * - Code, LO (GHz)
+        - 20, 2.505
+        - 37, 2.412
+        - 48, 2.379
+        - 12, 2.490
+        - 29, 2.420
+      * - Tail current, mean (mA)
+        - 0.90
+        - 0.89
+        - 0.73
+        - 1.04
+        - 1.07
+      * - Tail RF transconductance (mS)
+        - 5.9
+        - 6.4
+        - 5.8
+        - 6.3
+        - 6.9
+      * - Commutation
+        - 17 %
+        - 28 %
+        - 32 %
+        - 11 %
+        - 22 %
+      * - Source IF impedance (ohm)
+        - 1690
+        - 596
+        - 593
+        - 2122
+        - 612
+      * - Core gain (dB)
+        - +0.86
+        - -3.25
+        - -3.20
+        - -0.34
+        - -4.39
+      * - LNA gain in the chain (dB)
+        - 16.37
+        - 16.35
+        - 17.28
+        - 14.14
+        - 13.95
+      * - Chain (dB)
+        - 16.75
+        - 12.54
+        - 13.34
+        - 13.38
+        - 9.12
+
+   The tail carries 0.73 to 1.07 mA, not the 1.4 mA that its comment gave.
+   Its diode reference sits at about 0.85 V of Vds while the tail's drain
+   sits 0.3 to 0.7 V up, and at l = 0.15 um the drain-induced shift of the
+   threshold takes a third of the current. The tail's RF transconductance
+   is 5.8 to 6.9 mS, not 14 mS. Neither is the gain's limit. A tail 12 %
+   stronger (the reference 19 % wider, with regular-threshold switches)
+   read the same gain at the same LO within 0.1 dB at ff.
+
+   The loss is in how the cell turns the commutated current into a source
+   voltage. The schematic commutates even less of the tail's RF current than
+   the drawn core, 11 to 17 %, but its sources present 1.7 to 2.1 kohm. The
+   drawn core commutates 22 to 32 % into about 600 ohm.
+
+What sets the source IF impedance
+   With the switch current counted as it leaves the source, a resistor
+   would read 180 degrees between the source IF voltage and the switch IF
+   current. The extracted core reads 75 to 105 degrees in every run, so its
+   impedance is almost wholly reactive, and the schematic reads 130 to
+   139 degrees. At 40 MHz
+   600 ohm is about 6.6 pF across the sources, far more than the banks
+   present at the IF (the four banks on a source, each a 0.8 pF MIM in series with its
+   varactors, present 4 to 11 kohm at 40 MHz). The IF current that the switches
+   pass leaves through the pair on the extracted core (the pair's IF
+   current is 90 to 93 % of the switches', against 67 to 77 % on the
+   schematic), and it reaches the drains, whose IF voltage is 590 to 770 ohm times the pair's IF
+   current, close to RL. The
+   sources themselves do not follow RL: RL 25 % longer moved the source IF
+   impedance from 454 to 471 ohm. The impedance follows the capacitance on
+   the cell's fast nets instead, from 2.1 kohm with none (the schematic) to
+   612 ohm with Magic's, and 824 ohm with only the bank gates' wiring
+   removed. We read it as the cell's timing: an IF imbalance of the switch
+   currents is integrated into the time each source takes to reach the
+   point where the pair turns over, and the faster the cell moves its nodes
+   at the LO, the more of that timing shows as source voltage. We have not
+   put this in a closed form.
+
+Switches over a cycle
+   s1's gate is m1's drain and its drain m1's source. Its region over the
+   last two IF periods, from its own Vth and Vdsat in the run:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Vgs (V)
+        - Vth (V)
+        - Off
+        - Triode
+        - Saturation
+      * - tt, lvt switches
+        - 0.64 to 1.21
+        - 0.66
+        - 8 %
+        - 48 %
+        - 45 %
+      * - ss, lvt switches
+        - 0.68 to 1.21
+        - 0.74
+        - 19 %
+        - 45 %
+        - 36 %
+      * - ff, lvt switches
+        - 0.60 to 1.18
+        - 0.53
+        - 0 %
+        - 52 %
+        - 48 %
+      * - tt, regular switches
+        - 0.70 to 1.24
+        - 0.81
+        - 27 %
+        - 28 %
+        - 44 %
+      * - ss, regular switches
+        - 0.74 to 1.23
+        - 0.86
+        - 29 %
+        - 30 %
+        - 41 %
+      * - ff, regular switches
+        - 0.68 to 1.23
+        - 0.75
+        - 23 %
+        - 25 %
+        - 52 %
+
+   With lvt switches at ff (85 C) the threshold falls to 0.53 V, below the
+   lowest Vgs of the cycle, and both switches conduct all the time, in
+   triode for half of it. Regular-threshold switches turn off for a quarter
+   of each cycle at every corner.
+
+Wiring, net by net
+   Magic's capacitance was removed from one group of nets at a time (ff,
+   gain at 2.42 GHz interpolated between two codes):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Nets
+        - Magic's capacitance per net
+        - Core gain
+        - Chain gain
+      * - drains lo_*
+        - 17 fF
+        - +0.73 dB
+        - +0.69 dB
+      * - loads load_*
+        - 17 fF
+        - +0.61 dB
+        - +0.56 dB
+      * - bank gates
+        - 15 fF, and 35 fF to the source
+        - +0.78 dB
+        - +0.66 dB
+      * - sources if_*
+        - 30 fF outside the bank gates
+        - +0.50 dB
+        - +0.58 dB
+      * - tails and feet
+        - 18 and 19 fF
+        - +0.19 dB
+        - +0.43 dB (at code 29, same LO)
+      * - all of them (the schematic)
+        -
+        - about +4 dB
+        - about +4 dB
+
+   The 35 fF from each bank gate to its source is Magic's count of the MIM's
+   met4 top plate over its met3 bottom plate (the capm layer does not
+   shield it in the tech file), in parallel with the 0.8 pF MIM. Removing
+   just that part moved the gain by 0.1 dB at ff.
+
+Resistor corner and temperature
+   At ff (1.98 V), with the chain's LNA and core read separately at
+   2.42 GHz:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change from ff
+        - LNA
+        - Core
+        - Chain
+      * - typical resistors instead of low
+        - +0.49 dB
+        - +0.39 dB
+        - +0.87 dB
+      * - 27 C instead of 85 C
+        - +1.4 dB
+        - +2.0 dB
+        - +3.4 dB
+
+   The resistor corner is worth less than 1 dB. The temperature is the
+   larger part, in both stages. The LNA's CS runs near weak inversion, so
+   its gm at a fixed current falls as 1/T. In the core, mobility and the
+   switches' threshold fall together, so the cell is slower and its
+   switches never turn off.
+
+What a faster cell would need
+   At a fixed circuit the chain loses about 1.45 dB for every 10 % of LO.
+   To reach 13 dB at ff with the LNA held at its tt gain, the core needs
+   about -2.6 dB there against -4.39 dB, so the cell must run as if its LO
+   were about 12 % lower against its own speed: about 12 % less capacitance
+   for the same transconductance on its drain, load and source nets, which
+   is most of Magic's wiring on them, or another lever of the same size.
+   The switches' threshold is one: regular-threshold switches gave
+   +0.9 dB at ff, +0.75 dB at tt and +0.8 dB at ss at the same LO. These
+   did not help at the same LO: a 25 % longer RL (+0.1 dB), a 12 % stronger
+   tail (+0.1 dB), switches 1.5 times wider (+0.15 dB), switches at
+   l = 0.25 um (-0.5 dB), coupling MIMs of 50 fF (+0.17 dB, but 3.7 degrees
+   of I/Q error) and PMOS loads half as wide (5.5 degrees of I/Q error).
+
+The LNA's parts
+   lna_ac on the extracted receiver, one change at a time (*scratch* AC runs):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - tt
+        - ff
+      * - none
+        - 16.80 dB
+        - 14.21 dB
+      * - CS switch shorted
+        - +1.14 dB
+        - +1.15 dB
+      * - tail servo disconnected (rf_tail on 100 Mohm)
+        - +0.08 dB
+        - +0.06 dB
+      * - typical resistors
+        -
+        - +0.56 dB
+      * - 27 C
+        -
+        - +1.49 dB
+      * - low resistors
+        - -0.71 dB
+        -
+      * - 85 C
+        - -1.76 dB
+        -
+
+   The running core loads the LNA by 0.31, 0.21 and 0.26 dB more than
+   lna_ac's operating point at tt, ss and ff (chain lna_gain_db against
+   lna_ac gain_db, CI run of commit bb35390). The CS switch is the one part
+   worth more than a few tenths of a dB, and it stays: without it the
+   power-down must turn the cascode off at its gate, which the note on
+   LNA gain found to cost more settling than the 20 ns allow.
+
+Core changes for gain
+   Three changes were tried on the extracted receiver, each from the
+   account above (*scratch* runs as above, gain at the same LO):
+
+   - Regular-threshold switches (nfet_01v8 in place of the lvt device, same
+     size). At ff their threshold sits at 0.75 V against 0.53 V, so they
+     turn off for a quarter of each cycle, commutation rises from 22 to
+     34 % and the source IF impedance falls from 612 to 454 ohm. The core
+     gained 0.9 dB at ff, 0.75 dB at tt and 0.8 dB at ss. The tail's lowest
+     drain voltage fell by only 30 mV (0.31 V at ss). Kept. The hold
+     replica's switch became a regular device with them, and its load
+     resistor went from 1.25 to 1.15 um, because the running sources
+     sat 5, 13 and -2 mV from hold at tt, ss and ff and the start-up
+     reading at ss had moved to -0.22 %.
+   - A first redraw of the cells (lean gate and comb bars, the coupling
+     MIMs contacted by a 0.5 um met4 strip, a wider load channel) took the
+     drain nets from 17 to 13 fF and the load nets from 17 to 14 fF, and
+     the area from 18911 to 19228 um2. It gained about 0.15 dB at ff and
+     0.1 dB at tt at the same LO. Kept.
+   - A second redraw stacked the cells about a horizontal axis, so that the
+     load rows face each other. It took the drain nets to 10.5 fF, the load
+     nets to 7.8 fF, the tails to 9 fF and the feet to 10 fF, but it put
+     more on rf_tail (50 against 37 fF), the bank lines and the well nets
+     (1915 fF of wiring against 1683 fF), grew the area to 24555 um2 and
+     lost the switches' common centroid. At the same LO it lost 0.3 dB at
+     ff and about 0.7 dB at tt against the first redraw, although every
+     pair coupling of the drain nets had fallen. We did not find the
+     cause, and the first redraw stays.
+
+   Wiring per net, from Magic's netlist of each drawing (fF, total to all
+   other nets):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Net
+        - Landed
+        - First redraw (kept)
+        - Stacked (not kept)
+      * - lo_ip, lo_in
+        - 16.9, 17.2
+        - 12.9, 13.4
+        - 10.6, 10.4
+      * - load_ip, load_in
+        - 17.0, 17.4
+        - 13.9, 14.4
+        - 7.8, 7.7
+      * - if_ip outside the bank gates
+        - 31.3
+        - 31.3
+        - 27.6
+      * - tail_i, foot_i
+        - 18.2, 19.0
+        - 18.2, 19.0
+        - 9.0, 10.1
+      * - rf_tail
+        - 37
+        - 37
+        - 50
+      * - all nets
+        - 1693
+        - 1683
+        - 1915
+
+LNA bias from a constant-gm reference (not kept)
+   The LNA lost 2.6 dB from tt to ff, mostly to temperature: its CS runs
+   near weak inversion, so at a fixed current its gm falls as 1/T. We tried
+   a beta multiplier (K = 8, commit 150e8a6, since reverted) in place of the fixed 50 uA into ib_lna. Its
+   narrow NMOS was the LNA's bias diode unit at the CS current density, with
+   a 1.7 kohm res_high_po in the load resistors' width, so that the CS gm
+   times RL held over temperature and the resistor corner. Eight tenths of
+   its current and 8 DAC units from iref (10 uA) fed ib_lna; with all of it
+   from the reference, ss fell 0.9 dB below tt and its S11 was -9.4 dB. It
+   had no enable, started through a PMOS that lifted its cascode gates
+   until three mirror units out-pulled a weak NMOS, and from all nodes at
+   0 V reached 1 % of its current in 9.9, 11.7 and 9.3 ns at tt, ss and ff.
+   The LNA decks gave:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure (lna_ac, lna_noise, lna_loop, lna_enable)
+        - tt
+        - ss
+        - ff
+      * - ib_lna (uA)
+        - 52.0
+        - 39.7
+        - 71.4
+      * - CS current (mA), before and after
+        - 3.78, 3.79
+        - 3.68, 2.93
+        - 3.99, 5.20
+      * - Gain (dB), before and after
+        - 16.68, 16.69
+        - 17.49, 16.37
+        - 14.21, 15.83
+      * - S11 (dB), before and after
+        - -16.8, -16.9
+        - -11.5, -10.0
+        - -18.6, -31.2
+      * - NF (dB), before and after
+        - 5.17, 5.16
+        - 4.14, 4.53
+        - 6.49, 5.96
+      * - Loop phase margin (deg), after
+        - 77.7
+        - 75.1
+        - 87.3
+      * - Enable settling (ns), after
+        - 1.37
+        - 1.31
+        - 10.65
+
+   ff still read 0.86 dB below tt. With an ideal current in its place the
+   ff gain peaked near 15.8 dB between 70 and 76 uA and fell above 80 uA,
+   so current alone could not close the rest: at equal gm times RL about
+   0.36 dB went in the gate swing over rf_in, 0.15 dB from gate to out and
+   0.13 dB in the C2 divider. At ss, 1.62 V and -20 C the cascode had
+   0.52 V over its 0.12 V Vdsat, and the follower sink, 0.29 V over 0.20 V,
+   was the tightest device. At ff, 1.62 V and 85 C the cascode kept only
+   40 mV over Vdsat (0.29 V before), and at ss, 1.62 V and 85 C S11 was
+   -6.5 dB as before. The LNA current moved 7 to 8 % between 1.62 and
+   1.98 V. Over 40 mismatch samples of the bias block ib_lna spread by
+   5.5, 6.5 and 4.7 % (one sigma) at tt, ss and ff, mostly from the single
+   narrow NMOS, which was about 0.45 dB of LNA gain per sigma at tt by the
+   slope of the current sweep (an estimate). All figures in this note are
+   from ``signoff sim`` runs of the LNA decks and *scratch* decks of the
+   bias block.
+
+   On the whole chain (``signoff sim signoff/astriq.toml chain --corner
+   tt,ss,ff`` with the changed core) it gave 13.35, 12.44 and 11.72 dB at
+   tt, ss and ff, with the LNA at 16.38, 15.92 and 15.54 dB in the chain,
+   against 13.54 and 10.09 dB at ss and ff with the fixed bias (the same
+   command on commit bc29194). But the
+   function figure went to 0.57 MHz at ss and 0.52 MHz at ff, over the
+   0.5 MHz row, against 0.29 and 0.03 MHz with the fixed bias, and the IF
+   purity at ff fell from 39.6 to 27.1 dB. At ff the LO wandered by
+   6 MHz between 10 and 40 ns after enable. A *scratch* run with the nodes
+   saved showed the LNA output 31 mV below its power-down hold (20 mV with
+   the fixed bias, whose ff current is lower) and rf_tail rising 4.7 mV
+   over the reading window as the output recovered through C2. A 1.6 pF
+   capacitor on vbp_dac, whose DAC units had moved to the reference,
+   changed nothing. At ss the output hold matched within 0.3 mV and the
+   cause of the larger figure was not found. The fixed bias stays, and the
+   reference waits for an output hold that tracks the LNA's current.
