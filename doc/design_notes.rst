@@ -1750,3 +1750,107 @@ LNA bias from a constant-gm reference (not kept)
    changed nothing. At ss the output hold matched within 0.3 mV and the
    cause of the larger figure was not found. The fixed bias stays, and the
    reference waits for an output hold that tracks the LNA's current.
+
+LNA without its CS switch (not kept)
+   On top of the constant-gm bias of the previous note we removed the CS
+   switch (commit 9b145d7 on a side branch, not merged). The cascode gate
+   got its own node, fed from ib_lna through a pass gate that is on when
+   enabled (a 240 um pfet_01v8 in a well on ib_lna and a 60 um lvt NMOS),
+   pulled to vss in power-down by a 1 um NMOS. Copies of both pass devices
+   on the opposite enable phase return their channel charge at enable, and
+   xckick_cascode grew from 22 to 100 fF to charge the gate. The bias diode
+   chain and the hold replica lost their switch units with it. The LNA
+   decks (``signoff sim``) gave:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss
+        - ff
+      * - lna_ac gain (dB), with the switch and without
+        - 16.71, 17.65
+        - 16.37, 17.30
+        - 15.86, 16.79
+      * - S11 (dB), without
+        - -18.9
+        - -13.0
+        - -18.4
+      * - NF (dB), without
+        - 5.07
+        - 4.44
+        - 5.87
+      * - Loop phase margin (deg), without
+        - 76.9
+        - 74.4
+        - 86.0
+      * - Enable settling (ns), with and without
+        - 1.33, 5.85
+        - 1.31, 6.89
+        - 10.6, 17.7
+
+   The 0.93 dB is there at every corner, but ff settles 2.3 ns inside the
+   20 ns row and ff at 1.62 V and 85 C takes 28.9 ns. A small pass gate
+   without an RF ground on the cascode gate lost 3 dB at tt, and a 6 pF
+   MIM across it took about 20 ns to equalize. It waits with the
+   constant-gm bias, whose function-figure problem comes first.
+
+Results after the change
+   The CI run of commit bb57a05 on a clean clone (28.5 minutes on 8 cores,
+   with two more ngspice runs sharing the machine) gave:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss
+        - ff
+      * - Conversion gain (dB), landed design
+        - 12.56
+        - 13.35
+        - 9.12
+      * - Conversion gain (dB), now
+        - 13.33
+        - 13.54
+        - 10.09
+      * - LNA in the chain (dB)
+        - 16.35
+        - 17.02
+        - 13.91
+      * - Core (dB)
+        - -2.51
+        - -2.77
+        - -3.40
+      * - IF buffer (dB)
+        - -0.48
+        - -0.62
+        - -0.38
+      * - Function (MHz)
+        - 0.140
+        - 0.286
+        - 0.033
+      * - Core alone, I/Q phase error (deg)
+        - 2.13
+        - 2.26
+        - 1.92
+
+   Power at tt is 16.1 mW. Over the 20 mismatch samples of the quadrature
+   bench the I/Q phase error is -15.5 to +20.1 degrees at 3 sigma, against
+   -11.8 to +15.0 degrees before, and cell I leads cell Q by 83.5 to
+   105.3 degrees in every sample, so none flips the sequence. The start-up
+   run's 15 to 30 ns reading is +0.07, -0.17 and +0.07 % from its final LO,
+   and the worst tuning reach point (ss, 1.62 V, 85 C) has 2.77 % against
+   1.86 % before. The core is 19228 um2.
+
+   The chain meets 13 dB at tt and ss, and ff stays at 10.09 dB, short of
+   the 12 dB row. The attempts at ff, each recorded above, were
+   regular-threshold switches (kept, +0.9 dB), two redraws (the first kept,
+   +0.15 dB; the second lost gain), a constant-gm LNA bias (+1.6 dB, not
+   kept because of the function figure) and an LNA without its CS switch on
+   top of that (+0.93 dB, ff settling in 17.7 ns). Together the last two
+   would put ff near 12.6 dB, and they wait on an LNA output hold that
+   tracks the LNA's current, so that the function figure holds at ss and
+   ff. The core's own share at ff is set by the cell's speed at 85 C; the
+   account puts another 1.8 dB there out of reach of wiring alone.

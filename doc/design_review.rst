@@ -257,9 +257,9 @@ Findings on the drawn core and the corners
 The corners-and-core revision was reviewed against its CI run on a clean
 clone, its netlists, the design notes, its start-up, chain and core logs,
 and further transients of the receiver with the extracted core. Findings V
-to Z were fixed or answered in the revision that followed. Finding U is
-also the subject of the gain work that comes next, and its covering test is
-already the chain bench.
+to Z were fixed or answered in the revision that followed. Finding U was
+the subject of the gain work after it, and its covering test is the chain
+bench.
 
 .. list-table::
    :header-rows: 1
@@ -277,10 +277,16 @@ already the chain bench.
      - high
      - R2 is replaced by a transconductor that senses rf_tail through
        20 kohm and drives it from two drains, which raised the LNA gain in
-       the chain by 0.2 to 0.3 dB. The account of the core and its redraw
-       are the next step; the row stays in the pending list.
+       the chain by 0.2 to 0.3 dB. The account of the core (design notes,
+       gain on the extracted core) found the switches' threshold and the
+       cell's speed at 85 C to be the levers, not the tail's current or
+       RL: the switches are now regular-threshold devices, and the cells
+       were redrawn with shorter drain and load nets. A constant-gm LNA
+       bias raised ff by 1.6 dB but broke the function row and was not
+       kept. ff stays short of 12 dB, in the pending list.
      - chain bench at every corner (conversion_gain_db, lna_gain_db,
-       core_gain_db), lna_ac, and tail_loop for the servo's stability.
+       core_gain_db), lna_ac, and tail_loop for the servo's stability;
+       the account's *scratch* runs with probes in the extracted core.
    * - V
      - Benches handed their trim to each other through build/trim_cache.
      - high

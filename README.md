@@ -28,34 +28,34 @@ The LO is trimmed on capacitance. The trim DAC makes vtrim, which sets three MOS
 
 ## Results
 
-The figures below are from the CI run of commit bb35390 on a clean clone (`.ci/run`, 2026-12-24), with the extracted core in the receiver and the LNA, bias, DAC and IF buffers from their schematics. Each process corner runs at its own supply and temperature (tt 1.8 V and 27 C, ss 1.62 V and -20 C, ff 1.98 V and 85 C), the trim rows at 1.8 V and 27 C, and the tuning reach at the four supply and temperature extremes of each process. Power and IF purity are rows at tt only. The full table is written by `signoff run` to `build/signoff/astriq/spec/table.md`.
+The figures below are from the CI run of commit bb57a05 on a clean clone (`.ci/run`, 2026-12-24), with the extracted core in the receiver and the LNA, bias, DAC and IF buffers from their schematics. Each process corner runs at its own supply and temperature (tt 1.8 V and 27 C, ss 1.62 V and -20 C, ff 1.98 V and 85 C), the trim rows at 1.8 V and 27 C, and the tuning reach at the four supply and temperature extremes of each process. Power and IF purity are rows at tt only. The full table is written by `signoff run` to `build/signoff/astriq/spec/table.md`.
 
 | Figure | Specification | tt | ss | ff | From |
 |---|---|---|---|---|---|
-| Conversion gain (dB) | at least 12 | 12.56 | 13.35 | 9.12 | extracted core |
-| I/Q phase error (deg) | 4 or less | 2.42 | 2.52 | 2.60 | extracted core |
-| IF purity (dB) | at least 25 | 37.3 |  |  | extracted core |
-| IF frequency error (MHz) | 0.5 or less | 0.129 | 0.317 | 0.079 | extracted core |
-| Start-up (ns) | 20 or less | 9.22 | 11.97 | 7.55 | extracted core |
-| Sequence error (deg) | 45 or less | 2.75 | 3.01 | 2.41 | extracted core |
-| Supply power (mW) | 18 or less | 16.2 |  |  | extracted core |
-| Trim error at 1.8 V, 27 C (%) | 1 or less | 0.073 | 0.405 | 0.010 | extracted core |
-| Trim range margin (%) | at least 0 | 12.6 | 0.47 | 15.9 | extracted core |
-| Tuning reach margin, worst point (%) | at least 0 | 4.48 | 1.86 | 3.74 | extracted core |
-| LNA S11 (dB) | -8 or better | -16.8 | -11.5 | -18.6 | schematic |
+| Conversion gain (dB) | at least 12 | 13.33 | 13.54 | 10.09 | extracted core |
+| I/Q phase error (deg) | 4 or less | 2.11 | 1.95 | 2.07 | extracted core |
+| IF purity (dB) | at least 25 | 39.1 |  |  | extracted core |
+| IF frequency error (MHz) | 0.5 or less | 0.140 | 0.286 | 0.033 | extracted core |
+| Start-up (ns) | 20 or less | 9.08 | 11.82 | 7.64 | extracted core |
+| Sequence error (deg) | 45 or less | 2.10 | 2.19 | 1.93 | extracted core |
+| Supply power (mW) | 18 or less | 16.1 |  |  | extracted core |
+| Trim error at 1.8 V, 27 C (%) | 1 or less | 0.245 | 0.209 | 0.401 | extracted core |
+| Trim range margin (%) | at least 0 | 13.1 | 0.83 | 15.0 | extracted core |
+| Tuning reach margin, worst point (%) | at least 0 | 4.93 | 2.77 | 4.42 | extracted core |
+| LNA S11 (dB) | -8 or better | -16.6 | -11.3 | -18.6 | schematic |
 | LNA noise figure (dB) | 7 or less | 5.17 | 4.14 | 6.49 | schematic |
-| LNA loop phase margin (deg) | at least 45 | 77.8 | 70.7 | 94.4 | schematic |
-| LNA settling (ns) | 20 or less | 1.37 | 3.27 | 10.4 | schematic |
-| Tail servo phase margin (deg) | at least 45 (project row) | 67.0 | 65.5 | 70.8 | schematic |
-| LNA gain in the chain (dB) | | 16.36 | 17.28 | 13.95 | schematic LNA, extracted core load |
-| Core gain (dB) | | -3.25 | -3.22 | -4.39 | extracted core |
-| IF buffer gain (dB) | | -0.50 | -0.64 | -0.39 | schematic |
-| Codes 0 and 63 (GHz) | | 1.773 to 2.714 | 1.629 to 2.421 | 2.026 to 3.160 | extracted core |
-| Start-up run's LO over 15 to 30 ns against its final LO (%) | | +0.10 | -0.15 | +0.04 | extracted core |
+| LNA loop phase margin (deg) | at least 45 | 77.5 | 70.4 | 94.1 | schematic |
+| LNA settling (ns) | 20 or less | 1.33 | 2.51 | 10.2 | schematic |
+| Tail servo phase margin (deg) | at least 45 (project row) | 67.0 | 65.4 | 70.8 | schematic |
+| LNA gain in the chain (dB) | | 16.35 | 17.02 | 13.91 | schematic LNA, extracted core load |
+| Core gain (dB) | | -2.51 | -2.77 | -3.40 | extracted core |
+| IF buffer gain (dB) | | -0.48 | -0.62 | -0.38 | schematic |
+| Codes 0 and 63 (GHz) | | 1.795 to 2.726 | 1.650 to 2.430 | 2.049 to 3.179 | extracted core |
+| Start-up run's LO over 15 to 30 ns against its final LO (%) | | +0.07 | -0.17 | +0.07 | extracted core |
 
-The drawn core alone (`signoff/core.toml`, the same run) gives an I/Q phase error of 2.54, 3.05 and 2.84 degrees at tt, ss and ff near 2.41 GHz, with LVS matched and DRC open only on Magic's licon.16 tool row. The core is 18911 um2.
+The drawn core alone (`signoff/core.toml`, the same run) gives an I/Q phase error of 2.13, 2.26 and 1.92 degrees at tt, ss and ff near 2.41 GHz, with LVS matched and DRC open only on Magic's licon.16 tool row. The core is 19228 um2.
 
-The 20 fixed-seed mismatch samples of the quadrature bench are a stretch row. All 20 gave a value in that run, from -5.9 to +11.6 degrees, which is -11.8 to +15.0 degrees at 3 sigma against 5 degrees. Cell I led cell Q by 82 to 101 degrees in every sample, so none flipped the sequence. The varactor units of a bank share one mismatch draw in the simulated netlist, which overstates the banks' part of that figure. Start-up under mismatch at ss is recorded by `make startup-mismatch` (design notes): 4 of 20 samples settle in 27 to 41 ns.
+The 20 fixed-seed mismatch samples of the quadrature bench are a stretch row. All 20 gave a value in that run, from -6.3 to +16.6 degrees, which is -15.5 to +20.1 degrees at 3 sigma against 5 degrees. Cell I led cell Q by 83.5 to 105.3 degrees in every sample, so none flipped the sequence. The varactor units of a bank share one mismatch draw in the simulated netlist, which overstates the banks' part of that figure. Start-up under mismatch at ss is recorded by `make startup-mismatch` (design notes): 4 of 20 samples settle in 27 to 41 ns.
 
 ## Tools and commands
 
