@@ -1600,9 +1600,9 @@ The LNA's parts
    The running core loads the LNA by 0.31, 0.21 and 0.26 dB more than
    lna_ac's operating point at tt, ss and ff (chain lna_gain_db against
    lna_ac gain_db, CI run of commit bb35390). The CS switch is the one part
-   worth more than a few tenths of a dB, and it stays: without it the
-   power-down must turn the cascode off at its gate, which the note on
-   LNA gain found to cost more settling than the 20 ns allow.
+   worth more than a few tenths of a dB. Without it the power-down must
+   turn the cascode off at its gate, which was tried on top of the
+   constant-gm bias (LNA without its CS switch, below).
 
 Core changes for gain
    Three changes were tried on the extracted receiver, each from the
@@ -1852,5 +1852,4 @@ Results after the change
    top of that (+0.93 dB, ff settling in 17.7 ns). Together the last two
    would put ff near 12.6 dB, and they wait on an LNA output hold that
    tracks the LNA's current, so that the function figure holds at ss and
-   ff. The core's own share at ff is set by the cell's speed at 85 C; the
-   account puts another 1.8 dB there out of reach of wiring alone.
+   ff. The core's own share at ff is set by the cell's speed at 85 C.

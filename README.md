@@ -20,7 +20,7 @@ The LO is trimmed on capacitance. The trim DAC makes vtrim, which sets three MOS
 | Block | File | Content |
 |---|---|---|
 | LNA | `circuits/lna.spice` | cascoded CS stage with a res_high_po load, CD follower feeding back through a MIM and Rfb, input DC block, C2 to rf_tail, a held replica for power-down |
-| QVCO-mixer core | `circuits/qvco_core.spice` | two relaxation cells with PMOS headers, MIM timing capacitors, AC-coupled PMOS-load coupling, trim and tuning MOSCap banks, source hold replica, a one-shot on en that ties each bank gate to its bias tap while the amplitude builds; drawn by `tools/core_layout.py` |
+| QVCO-mixer core | `circuits/qvco_core.spice` | two relaxation cells with PMOS headers and regular-threshold commutating switches, MIM timing capacitors, AC-coupled PMOS-load coupling, trim and tuning MOSCap banks, source hold replica, a one-shot on en that ties each bank gate to its bias tap while the amplitude builds; drawn by `tools/core_layout.py` |
 | Trim DAC | `circuits/trim_dac.spice` | 6-bit binary-weighted PMOS current DAC, one kit device per bit, unit 1.25 uA, 10 pF filter on vtrim |
 | Bias | `circuits/bias.spice` | iref mirror, DAC master, tail reference with C1 and a servo that holds rf_tail on it, LNA reference, PMOS load bias, MOSCap bias |
 | IF buffer | `circuits/if_buffer.spice` | res_high_po and MIM low-pass, PMOS source follower with its source and enable switch |
