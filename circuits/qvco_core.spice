@@ -207,7 +207,7 @@ xrwell_trim vtrim wtrim vss sky130_fd_pr__res_high_po w=0.35 l=5
 * A tenth of a half cell, always on. Its load is lighter than RL because the running sources sit
 * about 0.14 V above the balanced point, and hold must sit where they run
 xrep_head rep_rail vss vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrep_load rep_rail rep_drain vss sky130_fd_pr__res_high_po w=0.35 l=0.95 $ sets hold near the running source average. Shorter lifts hold, which helps ss and costs ff; 0.95 um keeps the function figure within its row at ss (design notes)
+xrep_load rep_rail rep_drain vss sky130_fd_pr__res_high_po w=0.35 l=1.15 $ trimmed on the extracted core so that hold lands near the running source average at tt, ss and ff
 xrep_pair rep_drain rep_drain hold vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrep_switch hold rep_drain rep_tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrep_source rep_tail rf_tail vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58

@@ -39,7 +39,7 @@ RES = {
     "couple":   (0.35, 4),
     "bank":     (0.35, 64),
     "well":     (0.35, 5),
-    "rep_load": (0.35, 0.95),
+    "rep_load": (0.35, 1.15),
     "delay":    (0.35, 24),
 }
 MIM = {"timing": 5, "couple": 7, "bank": 20, "hold": 10, "delay": 14}
