@@ -6,45 +6,27 @@ xbuf1n en_b1 en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 
 xbuf1p en_b1 en vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 2.5x the NMOS for a balanced edge
 xbuf2n en_1 en_b1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fan-out of 4
 xbuf2p en_1 en_b1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xdrvbn en_b en_1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ drives 736 um of PMOS switch gates and 60 um of dummy NMOS
+xdrvbn en_b en_1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ drives 496 um of PMOS switch gates, 170 ps fall from 90 to 10 %
 xdrvbp en_b en_1 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xdrvdn en_d en_b vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ drives 124 um of NMOS switch gates and 240 um of dummy PMOS, after en_b
+xdrvdn en_d en_b vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ drives 208 um of NMOS switch gates, 90 ps after en_b
 xdrvdp en_d en_b vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 * CS GATE AND CASCODE BIAS
 * ib_lna enters at the cascode gate, so the bias block's mirror keeps 0.53 V of Vsd at ss
 xrshift ib_lna bias_gate vss sky130_fd_pr__res_high_po w=0.35 l=7 $ 7.9 kohm, 50 uA puts the cascode gate 0.41 V above the CS gate
-xmbias_cascode bias_gate ib_lna bias_foot vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one cascode finger, same 26 uA/um, straight on the diode like the CS drain on the cascode
+xmbias_cascode bias_gate ib_lna bias_mid vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one cascode finger, same 26 uA/um
+xmbias_switch bias_mid vdd bias_foot vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one finger of the CS switch, always on
 xmbias_diode bias_foot bias_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ half a CS unit at 50 uA with nearly the CS Vds, so the CS carries 72 x 50 uA
 xmcas_decap vss ib_lna vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3.3 pF gate cap, holds the cascode gate while the cascode turns on
 xrbias bias_gate gate vss sky130_fd_pr__res_high_po w=0.35 l=0.5 $ 1.5 kohm, about 0.1 dB of NF, short enough that the gate bias recovers in about 20 ns
-
-* CASCODE GATE SWITCH
-* The LNA is turned off at the cascode gate, so no switch sits in the signal path. The pass gate is
-* also the cascode gate's RF ground through xmcas_decap, and it is sized for that: with 4 um devices
-* the gate swung 10 dB above rf_in and the gain fell by 3 dB, and 6 pF of MIM across a small gate
-* kept the gain but took about 20 ns to equalize at enable. The PMOS sits in its own well on ib_lna,
-* because a 120 um PMOS with its well on vdd gave only 0.3 dB more gain than the old switch at ss.
-xmcas_pass_p cascode_gate en_b ib_lna ib_lna sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54 $ cascode gate 1.11 V (1.09 V at ss, 1.14 V at ff), within 1 mV of ib_lna 2 ns after en
-xmcas_pass_n cascode_gate en_d ib_lna vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ lvt, 0.53 V of Vgs at ss
-xmcas_ground cascode_gate en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the cascode off in power-down
-cw_cascode_gate cascode_gate vss 10f
-
-* PASS GATE CHARGE DUMMIES
-* Copies of the pass devices with drain and source on ib_lna and the opposite enable phase. At enable
-* each gives back the channel and overlap charge that its pass device takes, at every corner. A kick
-* capacitor alone left ib_lna 13 mV high at ss and 17 mV low at ff.
-xmcas_dummy_p ib_lna en_d ib_lna ib_lna sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54
-xmcas_dummy_n ib_lna en_b ib_lna vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 
 * ENABLE CHARGE COMPENSATION
 * Each switch-on takes a fixed channel and overlap charge from a bias node that is held only by a
 * high impedance. These caps return that charge from the enable edge, so the held voltages stay put.
 * They were fitted together over tt, ss, ff and the ss and ff corners at the other supply, because the
-* gate and the follower gate share each kick through cfb and cfollower. xckick_cascode was refitted
-* alone at tt, ss and ff when the cascode gate got its switch.
+* gate and the follower gate share each kick through cfb and cfollower.
 xckick_gate gate en_b sky130_fd_pr__cap_mim_m3_1 w=2.68 l=2.68 $ 16 fF x vdd cancels the CS drain overlap step
-xckick_cascode ib_lna en_d sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ 100 fF x vdd charges the cascode gate, ib_lna then within -1 mV (ss) and -6 mV (ff) 2 ns after en
+xckick_cascode ib_lna en_d sky130_fd_pr__cap_mim_m3_1 w=3.19 l=3.19 $ 22 fF x vdd supplies the cascode channel charge
 xckick_follower follower_gate en_b sky130_fd_pr__cap_mim_m3_1 w=2.58 l=2.58 $ 15 fF x vdd cancels the follower drain step through its Cgd
 xckick_vbn vbn en_b sky130_fd_pr__cap_mim_m3_1 w=3.86 l=3.86 $ 32 fF x vdd cancels the sink overlap step on vbn
 
@@ -56,8 +38,9 @@ cw_gate gate vss 10f
 * CS STAGE
 * Stages are m= copies of one unit, and the hold replica uses the same units, because the corner
 * models shift the threshold by the total width of an instance and a wider copy would not track.
-xmcs cs_drain gate vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 m=36 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ 432 um, 3.8 mA (2.9 mA at ss, 5.2 mA at ff), gm/ID 16 at 9 uA/um, gm 62 mS, Vds 0.31 V (0.25 V at ss, 0.38 V at ff)
-xmcascode out cascode_gate cs_drain vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 m=36 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 144 um, 26 uA/um, Vds 0.50 V, at ss 0.52 V over 0.12 V Vdsat, at ff 0.40 V over 0.20 V
+xmcs cs_drain gate vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 m=36 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ 432 um, 3.8 mA (2.9 mA at ss, 5.2 mA at ff), gm/ID 16 at 9 uA/um, gm 62 mS, Vds 0.28 V over 0.11 V Vdsat
+xmcs_switch cascode_source en_d cs_drain vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 m=36 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 144 um, 23 mV (29 mV at ss), above the CS so it does not degenerate it
+xmcascode out ib_lna cascode_source vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 m=36 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 144 um, 26 uA/um, Vds 0.50 V, at ss 0.52 V over 0.12 V Vdsat, at ff 0.40 V over 0.20 V
 xrload0 load_top out vss sky130_fd_pr__res_high_po w=5.73 l=16.5 $ 4 x 1.0 kohm, 252 ohm, 0.95 V drop, 0.17 mA per um of width
 xrload1 load_top out vss sky130_fd_pr__res_high_po w=5.73 l=16.5
 xrload2 load_top out vss sky130_fd_pr__res_high_po w=5.73 l=16.5
@@ -90,7 +73,8 @@ cw_c2_plate out vss 21f $ bottom plate of c2
 * HOLD REPLICA
 * A 1/36 copy of the CS stage and a 1/8 copy of the follower, always on
 xmhold_cs hold_cs_drain bias_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ one CS unit, 0.10 mA
-xmhold_cascode hold_out ib_lna hold_cs_drain vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ one cascode unit
+xmhold_cs_switch hold_cascode_source vdd hold_cs_drain vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ one switch unit, always on
+xmhold_cascode hold_out ib_lna hold_cascode_source vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ one cascode unit
 xrhold0 hold_top hold_load1 vss sky130_fd_pr__res_high_po w=5.73 l=16.5 $ 9 load units in series, 36 x the load
 xrhold1 hold_load1 hold_load2 vss sky130_fd_pr__res_high_po w=5.73 l=16.5
 xrhold2 hold_load2 hold_load3 vss sky130_fd_pr__res_high_po w=5.73 l=16.5
