@@ -46,43 +46,9 @@ xsv_pbo sv_nb sv_pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=
 xsv_nb sv_nb sv_nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=0.58 ps=5.16
 xsv_nbo rf_tail sv_nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=0.58 ps=5.16
 
-* CONSTANT-GM REFERENCE
-* A beta multiplier whose narrow NMOS is the LNA's bias diode at the CS current density, so that
-* its gm, and the CS gm with it, follows 1/R of a res_high_po as wide as the LNA load. It has no
-* enable and stays on in power-down, like iref. It runs at 52 uA (tt), 37 uA (ss) and 76 uA (ff).
-xgm_pmos_narrow gm_top gm_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48 $ Vsg 0.75 V (0.85 V at ss), 7.7 % more current at 1.98 V than at 1.62 V
-xgm_pmos_wide gm_mirror gm_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
-xgm_shift gm_top gm_gate vss sky130_fd_pr__res_high_po w=0.35 l=7 $ the LNA's xrshift, cascode gates 0.41 V above gm_gate
-xgm_cascode_narrow gm_gate gm_top gm_narrow_drain vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ l=0.5 holds both drains against vdd, l=0.15 let the supply drift grow by half
-xgm_narrow gm_narrow_drain gm_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ as xmbias_diode, 8.7 uA/um, gm/ID 16.6, Vds 0.36 V against 0.29 V on the CS
-xgm_cascode_wide gm_mirror gm_top gm_wide_drain vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xgm_wide1 gm_wide_drain gm_gate gm_source vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ K = 8 separate units, so that their mismatch averages, Vds 0.28 V
-xgm_wide2 gm_wide_drain gm_gate gm_source vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-xgm_wide3 gm_wide_drain gm_gate gm_source vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-xgm_wide4 gm_wide_drain gm_gate gm_source vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-xgm_wide5 gm_wide_drain gm_gate gm_source vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-xgm_wide6 gm_wide_drain gm_gate gm_source vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-xgm_wide7 gm_wide_drain gm_gate gm_source vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-xgm_wide8 gm_wide_drain gm_gate gm_source vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-xgm_resistor gm_source vss vss sky130_fd_pr__res_high_po w=5.73 l=28.7 $ 1.70 kohm, gm x R of the narrow NMOS 1.47 (tt), 1.41 (ss), 1.50 (ff)
-* A mirror of l=2 halved the supply drift, but its gate area on gm_mirror stretched the start-up
-* from about 10 ns to 32 to 34 ns. K = 8 instead of 4 took the sd of ib_lna over 40 mismatch samples
-* at tt from 8.8 % to 6.0 %. It is 5.5 % (tt), 6.5 % (ss) and 4.7 % (ff), mostly from the narrow NMOS.
-
-* REFERENCE START-UP
-* The loop also rests at zero current. xgm_kick lifts the cascode gates from vdd until three mirror
-* units carry more than xgm_rearm, which keeps the kick armed whenever the mirror is off. From all
-* nodes at 0 V the loop current is within 1 % of its final value after 9.3 to 11.7 ns at tt, ss and ff.
-xgm_sense gm_start gm_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ 11 to 23 uA when saturated, at least 1.6 times the rearm current
-xgm_rearm gm_start vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 3.1 uA (ss, 1.62 V, 85 C) to 10 uA (ff, 1.98 V, -20 C)
-xgm_kick gm_top gm_start vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate 0.04 V (ss, 1.62 V, 85 C) to 0.14 V (ff, 1.98 V, -20 C) below vdd in operation, 22 nA at ff
-
 * LNA REFERENCE
-* Eight tenths of the reference and 8 DAC units, 42 + 10 uA into the LNA replica diode (30 + 10 at
-* ss, 61 + 11 at ff). The fixed part holds the ss gain and match. With all of the current from the
-* reference, ss read 0.9 dB below tt with -9.4 dB of S11.
-xgm_out ib_lna gm_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ Vsd 0.53 V over 0.21 V Vdsat at ss
-xmlna ib_lna vbp_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=8 ad=2.32 as=2.9 pd=2.32 ps=6.9
+* 40 units = 50 uA into the LNA replica diode at 0.5 to 0.7 V
+xmlna ib_lna vbp_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=40 ad=11.6 as=12.18 pd=11.6 ps=16.18
 
 * PMOS LOAD BIAS
 * 40 units = 50 uA into an NMOS diode, copied 1:4 into the load diode. The current comes
@@ -129,9 +95,6 @@ cw_vbp_dac vbp_dac vss 15f
 cw_tail_ref tail_ref vss 10f
 cw_rf_tail rf_tail vss 20f
 cw_ib_lna ib_lna vss 20f
-cw_gm_mirror gm_mirror vss 15f
-cw_gm_top gm_top vss 5f
-cw_gm_gate gm_gate vss 5f
 cw_vbp_load vbp_load vss 30f
 cw_vbp_lad vbp_lad vss 15f
 cw_vb_trim1 vb_trim1 vss 20f

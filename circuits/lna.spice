@@ -12,7 +12,7 @@ xdrvdn en_d en_b vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.4
 xdrvdp en_d en_b vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 * CS GATE AND CASCODE BIAS
-* ib_lna enters at the cascode gate, so the bias block's mirror keeps 0.53 V of Vsd at ss
+* ib_lna enters at the cascode gate, so the bias block's mirror keeps 0.42 V of headroom at ss
 xrshift ib_lna bias_gate vss sky130_fd_pr__res_high_po w=0.35 l=7 $ 7.9 kohm, 50 uA puts the cascode gate 0.41 V above the CS gate
 xmbias_cascode bias_gate ib_lna bias_mid vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one cascode finger, same 26 uA/um
 xmbias_switch bias_mid vdd bias_foot vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one finger of the CS switch, always on
@@ -38,9 +38,9 @@ cw_gate gate vss 10f
 * CS STAGE
 * Stages are m= copies of one unit, and the hold replica uses the same units, because the corner
 * models shift the threshold by the total width of an instance and a wider copy would not track.
-xmcs cs_drain gate vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 m=36 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ 432 um, 3.8 mA (2.9 mA at ss, 5.2 mA at ff), gm/ID 16 at 9 uA/um, gm 62 mS, Vds 0.28 V over 0.11 V Vdsat
+xmcs cs_drain gate vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 m=36 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ 432 um, 3.8 mA, gm/ID 16 at 9 uA/um, gm 62 mS, Vds 0.28 V over 0.11 V Vdsat
 xmcs_switch cascode_source en_d cs_drain vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 m=36 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 144 um, 23 mV (29 mV at ss), above the CS so it does not degenerate it
-xmcascode out ib_lna cascode_source vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 m=36 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 144 um, 26 uA/um, Vds 0.50 V, at ss 0.52 V over 0.12 V Vdsat, at ff 0.40 V over 0.20 V
+xmcascode out ib_lna cascode_source vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 m=36 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 144 um, 26 uA/um, Vds 0.50 V, at ss 0.24 V over 0.13 V Vdsat, the tightest margin
 xrload0 load_top out vss sky130_fd_pr__res_high_po w=5.73 l=16.5 $ 4 x 1.0 kohm, 252 ohm, 0.95 V drop, 0.17 mA per um of width
 xrload1 load_top out vss sky130_fd_pr__res_high_po w=5.73 l=16.5
 xrload2 load_top out vss sky130_fd_pr__res_high_po w=5.73 l=16.5
@@ -57,7 +57,7 @@ xrfollower follower_gate ib_lna vss sky130_fd_pr__res_high_po w=0.35 l=7 $ 7.9 k
 cw_follower_gate follower_gate vss 5f
 xmfollower follower_drain follower_gate fb vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=3 m=8 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ 48 um, 0.77 mA, 16 uA/um, VGS 0.70 V (0.80 V at ss), half the width of a follower at 8 uA/um for less load on out
 xmfollower_switch follower_drain en_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 m=8 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 64 um, 37 mV
-xmsink sink_drain vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 16 vbn units as m= copies so the hold sink tracks, 0.77 mA, at ss 0.29 V over 0.20 V Vdsat, the tightest margin
+xmsink sink_drain vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 16 vbn units as m= copies so the hold sink tracks, 0.77 mA, at ss 0.38 V over 0.20 V Vdsat
 xmsink_switch fb en_d sink_drain vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 m=8 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 64 um, 12 mV
 cw_fb fb vss 10f
 
