@@ -1753,7 +1753,7 @@ LNA bias from a constant-gm reference (not kept)
 
 LNA without its CS switch (not kept)
    On top of the constant-gm bias of the previous note we removed the CS
-   switch (commit 9b145d7 on a side branch, not merged). The cascode gate
+   switch (commit 9b145d7, later merged and reverted, see the next note). The cascode gate
    got its own node, fed from ib_lna through a pass gate that is on when
    enabled (a 240 um pfet_01v8 in a well on ib_lna and a 60 um lvt NMOS),
    pulled to vss in power-down by a 1 um NMOS. Copies of both pass devices
@@ -1793,8 +1793,51 @@ LNA without its CS switch (not kept)
    The 0.93 dB is there at every corner, but ff settles 2.3 ns inside the
    20 ns row and ff at 1.62 V and 85 C takes 28.9 ns. A small pass gate
    without an RF ground on the cascode gate lost 3 dB at tt, and a 6 pF
-   MIM across it took about 20 ns to equalize. It waits with the
-   constant-gm bias, whose function-figure problem comes first.
+   MIM across it took about 20 ns to equalize. The hold replica of the LNA
+   output lost its switch unit with the CS stage, and the chain bench
+   (``signoff sim``, constant-gm bias and no CS switch) gave 14.32, 13.33
+   and 12.72 dB at tt, ss and ff, with the function figure at 0.32, 0.57
+   and 0.15 MHz. ff met the gain row, and ss missed the function row.
+
+Core hold replica and the function figure (not kept)
+   With that LNA, ss still read 0.57 MHz. Its LO rises by about 3 MHz over
+   the 20 to 70 ns reading window in every variant, because the pair
+   sources run about 9 mV above the core's power-down hold at ss, and the
+   step reaches the bank gates through their MIMs and relaxes through
+   64 kohm. The IF fit over two periods reads that drift as a frequency
+   error. A shorter replica load lifts hold at every corner, which helps ss
+   and costs ff (``signoff sim signoff/astriq.toml chain --corner ss,ff``
+   in scratch work trees):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Replica load
+        - Function at ss (MHz)
+        - Function at ff (MHz)
+        - Gain at ss and ff (dB)
+      * - 1.15 um
+        - 0.571
+        - 0.146
+        - 13.33, 12.72
+      * - 1.05 um
+        - 0.507
+        - 0.138
+        - 13.34, 12.79
+      * - 0.95 um
+        - 0.449
+        - 0.363
+        - 13.35, 12.86
+
+   The CI run of commit b87804e (constant-gm bias, no CS switch, replica
+   load 0.95 um) gave 14.37, 13.35 and 12.86 dB of conversion gain and
+   function figures of 0.28, 0.45 and 0.36 MHz, but the IF purity at tt
+   fell to 22.0 dB against the 25 dB row (39.1 dB with the fixed bias), so
+   the receiver's sign-off failed and the three changes were reverted
+   (commits a8a8f3c, 5610887 and 41f1a98). The purity at tt was not taken
+   apart. Both misses come from slow settling after enable seen through a
+   50 ns reading, the LNA output against its hold and the core's sources
+   against theirs, and they are the next step toward the ff gain.
 
 Results after the change
    The CI run of commit bb57a05 on a clean clone (28.5 minutes on 8 cores,
@@ -1847,9 +1890,9 @@ Results after the change
    The chain meets 13 dB at tt and ss, and ff stays at 10.09 dB, short of
    the 12 dB row. The attempts at ff, each recorded above, were
    regular-threshold switches (kept, +0.9 dB), two redraws (the first kept,
-   +0.15 dB; the second lost gain), a constant-gm LNA bias (+1.6 dB, not
-   kept because of the function figure) and an LNA without its CS switch on
-   top of that (+0.93 dB, ff settling in 17.7 ns). Together the last two
-   would put ff near 12.6 dB, and they wait on an LNA output hold that
-   tracks the LNA's current, so that the function figure holds at ss and
-   ff. The core's own share at ff is set by the cell's speed at 85 C.
+   +0.15 dB; the second lost gain), a constant-gm LNA bias (+1.6 dB) and an
+   LNA without its CS switch on top of that (+0.93 dB). The last two
+   together reached 12.86 dB at ff in CI but broke the IF purity at tt and,
+   without a retrimmed core hold, the function figure at ss, so they are
+   not in the design. The core's own share at ff is set by the cell's speed
+   at 85 C.

@@ -282,8 +282,9 @@ bench.
        cell's speed at 85 C to be the levers, not the tail's current or
        RL: the switches are now regular-threshold devices, and the cells
        were redrawn with shorter drain and load nets. A constant-gm LNA
-       bias raised ff by 1.6 dB but broke the function row and was not
-       kept. ff stays short of 12 dB, in the pending list.
+       bias with the LNA's CS switch removed reached 12.86 dB at ff but
+       took the IF purity at tt below its row, and was reverted. ff stays
+       short of 12 dB, in the pending list.
      - chain bench at every corner (conversion_gain_db, lna_gain_db,
        core_gain_db), lna_ac, and tail_loop for the servo's stability;
        the account's *scratch* runs with probes in the extracted core.
