@@ -1896,3 +1896,43 @@ Results after the change
    without a retrimmed core hold, the function figure at ss, so they are
    not in the design. The core's own share at ff is set by the cell's speed
    at 85 C.
+
+Gain over supply and temperature
+--------------------------------
+
+The chain bench ran each process only at its own sign-off corner, where tt
+and ss met 12 dB, so no chain run was hot at tt or ss and none was at
+1.62 V and 85 C. The project row conversion_gain_low_hot now runs the chain
+at 1.62 V and 85 C at tt, ss and ff. The whole range was recorded once with
+``signoff sim signoff/astriq.toml chain --corner tt,ss,ff --at vdd=1.62,1.98
+--at temp=-20,85`` on commit 7de62d3 (29.7 minutes on 8 cores). Each run
+trims at 1.8 V and 27 C of its process (codes 36, 47 and 28) and sets vtune
+for 2.41 GHz at its own point:
+
+.. list-table:: Chain gain in dB, LNA in the chain and core in brackets
+   :header-rows: 1
+
+   * - Process
+     - 1.62 V, -20 C
+     - 1.98 V, -20 C
+     - 1.62 V, 85 C
+     - 1.98 V, 85 C
+   * - tt
+     - 14.46 (17.44, -2.41)
+     - 17.28 (18.13, -0.34)
+     - 8.22 (13.98, -5.18)
+     - 11.36 (15.04, -3.16)
+   * - ss
+     - 13.54 (17.02, -2.77)
+     - 17.28 (18.54, -0.60)
+     - 5.87 (11.75, -5.25)
+     - 11.29 (15.15, -3.24)
+   * - ff
+     - 13.48 (16.16, -2.19)
+     - 16.01 (16.69, -0.23)
+     - 7.25 (13.21, -5.49)
+     - 10.09 (13.91, -3.40)
+
+Six of the twelve points miss 12 dB, every one of them at 85 C. Heat costs
+2.4 to 3.0 dB in the core and 2 to 5 dB in the LNA, and 1.62 V costs
+another 2 dB in the core against 1.98 V.
