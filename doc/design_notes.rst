@@ -1936,3 +1936,208 @@ for 2.41 GHz at its own point:
 Six of the twelve points miss 12 dB, every one of them at 85 C. Heat costs
 2.4 to 3.0 dB in the core and 2 to 5 dB in the LNA, and 1.62 V costs
 another 2 dB in the core against 1.98 V.
+
+LNA headroom at 1.62 V
+----------------------
+
+At ss, 1.62 V and 85 C the load dropped 1.08 V at 3.66 mA, out sat at
+0.50 V and the cascode had 0.196 V of Vds against 0.192 V of Vdsat.
+lna_ac read 12.3 dB of gain and -6.6 dB of S11 there. Heat alone costs
+about 1.7 dB at tt, because gm falls from 62 to 54 mS at the same
+current, and the low supply then costs another 0.7 dB at tt and 2.6 dB
+at ss (*scratch* operating points and AC runs of the lna_ac deck with the
+LNA swapped). The input at ss, 1.62 V and 85 C is 123-40j ohm, because
+the loop gain is too low there to bring Rfb down to 50 ohm.
+
+We kept the CS stage, the CD follower and the feedback network, and
+changed these parts:
+
+- A PMOS share (xmshare, 36 units of w = 3 um and l = 0.25 um) is placed
+  in parallel with the load, from load_top to out, and carries 1.32 mA, a
+  third of the CS current. Its gate comes from one share unit as a diode,
+  fed by one vbn unit (50 uA) through a 3 kohm and 0.2 pF low-pass. The
+  source is on load_top, so the load switch also turns the share off in
+  power-down. The hold replica has one share unit on hold_top.
+- A fifth kick capacitor (xckick_share, 32 fF from en_b) returns the
+  charge that the load_top step puts on the share gates.
+- The load is 266 ohm (units of l = 17.5 um) instead of 252 ohm. It
+  carries 2.7 mA and drops 0.72 V at tt.
+- ib_lna is 54 uA (42 DAC units in the bias block instead of 40), so the
+  CS carries 4.0 mA with 65 mS of gm at tt.
+
+At ss, 1.62 V and 85 C the cascode now has 0.42 V of Vds over 0.19 V of
+Vdsat. The hold replica reads out's DC within 1 mV at every point of the
+sizing runs. The receiver draws 0.31 mA more at tt (9.25 mA against
+8.93 mA, *scratch* operating point), of which 50 uA is the share diode,
+which also stays on in power-down.
+
+Sizing
+   Figures from *scratch* runs of the lna_ac and lna_noise decks with the
+   LNA swapped. Gain and S11 are at ss, 1.62 V and 85 C, and NF is at ff,
+   1.62 V and 85 C:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - tt gain (dB)
+        - Gain (dB)
+        - S11 (dB)
+        - NF (dB)
+        - Note
+      * - none
+        - 16.69
+        - 12.31
+        - -6.59
+        - 6.64
+        -
+      * - share of 1.3 mA (l = 0.15 um, 100 uA diode), load 310 ohm
+        - 16.56
+        - 14.64
+        - -6.09
+        - 6.90
+        - input 142+29j ohm
+      * - and ib_lna 54 uA, share at l = 0.25 um, Rfb 118 ohm
+        - 17.19
+        - 14.64
+        - -5.86
+        - 6.76
+        - S11 -8.5 dB at ss
+      * - and cfb 1.37 pF, Rfb 113 ohm
+        - 16.80
+        - 14.55
+        - -7.78
+        - 6.72
+        -
+      * - and cfb 1.17 pF, Rfb 107 ohm, ib_lna 56 uA
+        - 16.85
+        - 14.38
+        - -8.79
+        - 6.67
+        - settles in 41 ns (tt) and 63 ns (ss)
+      * - share with its kick capacitor, load 266 ohm, cfb and Rfb as before
+        - 16.80
+        - 14.88
+        - -6.43
+        - 6.69
+        - kept, signoff runs
+
+   The 310 ohm load and the smaller cfb met every S11 row, but they failed
+   the settling row (lna_enable, signoff run). With 20 times from the CS
+   gate to out at DC, the 1 % window on out is 0.46 mV on the gate, and the
+   slow rise of fb after enable, passed on through cfb, held the gate about
+   1 mV high for 40 ns. A kick capacitor on the share gate and new cascode
+   and follower kick capacitors brought it to 24 to 41 ns at tt, not 20 ns
+   (*scratch* 120 ns transients of the lna_enable deck). We therefore kept
+   cfb and Rfb and raised the load by only 5 %. Without the share gate's
+   low-pass the gain at tt is 0.25 dB lower and NF 0.1 dB higher, because
+   the gate then follows out through the share's Cgd.
+
+Results
+   Before is commit f38f8c7 and after is this change. The sign-off corners
+   come from ``signoff sim signoff/astriq.toml lna_ac lna_noise lna_loop
+   lna_enable --corner tt,ss,ff``. The 1.62 V, 85 C points come from
+   ``signoff sim signoff/astriq.toml lna_ac lna_noise lna_loop --corner
+   tt,ss,ff --at vdd=1.62 --at temp=85`` before and from the same benches
+   with ``--at vdd=1.62,1.98 --at temp=-20,85`` after. lna_enable was not
+   run at those points.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Point
+        - Gain (dB)
+        - S11 (dB)
+        - NF (dB)
+        - PM (deg)
+        - Settling (ns)
+      * - tt, before
+        - 16.69
+        - -16.6
+        - 5.17
+        - 77.5
+        - 1.3
+      * - tt, after
+        - 16.80
+        - -15.3
+        - 5.22
+        - 74.9
+        - 1.2
+      * - ss, before
+        - 17.49
+        - -11.3
+        - 4.14
+        - 70.4
+        - 2.5
+      * - ss, after
+        - 18.18
+        - -9.8
+        - 4.19
+        - 65.0
+        - 3.0
+      * - ff, before
+        - 14.24
+        - -18.6
+        - 6.49
+        - 94.1
+        - 10.2
+      * - ff, after
+        - 14.40
+        - -18.9
+        - 6.54
+        - 91.3
+        - 3.4
+      * - tt at 1.62 V and 85 C, before
+        - 14.22
+        - -10.7
+        - 6.27
+        - 87.6
+        -
+      * - tt at 1.62 V and 85 C, after
+        - 14.73
+        - -10.5
+        - 6.33
+        - 82.7
+        -
+      * - ss at 1.62 V and 85 C, before
+        - 12.31
+        - -6.6
+        - 6.06
+        - 85.0
+        -
+      * - ss at 1.62 V and 85 C, after
+        - 14.88
+        - -6.4
+        - 6.12
+        - 77.1
+        -
+      * - ff at 1.62 V and 85 C, before
+        - 13.40
+        - -14.7
+        - 6.64
+        - 98.0
+        -
+      * - ff at 1.62 V and 85 C, after
+        - 13.71
+        - -15.2
+        - 6.69
+        - 94.0
+        -
+
+   Over the four supply and temperature extremes after the change, NF is
+   4.30 to 6.69 dB and the phase margin 68.6 to 94.0 deg. S11 meets -8 dB
+   everywhere except at ss and 85 C, where it reads -6.4 dB at 1.62 V and
+   -7.2 dB at 1.98 V. At ss, 1.98 V and -20 C no bench gives a figure,
+   before or after, because the operating point stops on a cosh overflow
+   in a varactor of the extracted core (xcore.x184).
+
+Open points
+   - S11 at ss and 85 C still misses -8 dB. The input there is
+     131+33j ohm, and more loop gain is what it needs. The smaller cfb that
+     fixed it cost the settling row.
+   - Gain at 1.62 V and 85 C is 13.7 to 14.9 dB, short of 16 dB. At ff the
+     cause is gm at 85 C and the capacitance on out, not headroom.
+   - lna_loop closes its loop through a 5 pF copy of cfb (w = l = 50 um),
+     while xcfb has been 3.2 pF (w = l = 40 um) since commit 02da370, so its
+     phase margin is that of a loop with a larger cfb.
+   - Settling at 1.62 V and 85 C and at the other extremes was not run.
