@@ -104,7 +104,7 @@ xmhold_sink_switch hold_fb vdd hold_sink_drain vss sky130_fd_pr__nfet_01v8 w=8 l
 
 * HOLD SWITCHES
 * Closed in power-down, they carry only leakage. out is the LNA-side plate of c2, and fb drives cfb.
-xmhold_out_n out en_b hold_out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ out sits near 1.05 V, so a transmission gate
+xmhold_out_n out en_b hold_out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ out sits near 0.9 V, so a transmission gate
 xmhold_out_p out en_d hold_out vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmhold_fb fb en_b hold_fb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fb sits near 0.4 V
 

@@ -1,7 +1,7 @@
 .subckt qvco_core vdd vss en rf_tail vtune vtrim vbp_load vb_trim1 vb_trim2 vb_trim3 vb_tune if_ip if_in if_qp if_qn
 
 * ENABLE
-xinvp en_n en vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16 $ drives both headers, about 0.4 pF
+xinvp en_n en vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16 $ drives both headers, about 0.8 pF
 xinvn en_n en vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
 
 * SETTLING ONE-SHOT
@@ -19,23 +19,23 @@ xbufp2 bypass bypass_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 a
 xbufn2 bypass bypass_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * CELL I
-xhead_i rail_i en_n vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=4.64 ps=15.22 $ cuts the drain current in power-down so that the sources can be held
+xhead_i rail_i en_n vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=24.65 pd=9.28 ps=26.82 $ cuts the drain current in power-down so that the sources can be held. 22 mV at tt, wide because at 1.62 V its drop comes off the tail's Vds
 xrl_ip rail_i lo_ip vss sky130_fd_pr__res_high_po w=1.41 l=1.6 $ about 600 ohm, sets the drain common mode. Each drain swings 0.52 V peak to peak at tt
 xrl_in rail_i lo_in vss sky130_fd_pr__res_high_po w=1.41 l=1.6
 xml_ip lo_ip load_ip rail_i rail_i sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74 $ a weak shunt whose gate carries the coupling
 xml_in lo_in load_in rail_i rail_i sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74
-xm1_i lo_ip lo_in if_ip vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=8 ad=2.9 as=3.62 pd=2.32 ps=7.9 $ 0.43 mA mean at tt (0.36 mA at ss, 0.52 mA at ff)
+xm1_i lo_ip lo_in if_ip vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=8 ad=2.9 as=3.62 pd=2.32 ps=7.9 $ half the tail current each, on average
 xm2_i lo_in lo_ip if_in vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=8 ad=2.9 as=3.62 pd=2.32 ps=7.9
 xs1_i if_ip lo_ip tail_i vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=2.175 pd=1.16 ps=6.74 $ each switch on its own side, driven by its own drain. Regular threshold, so it is off for a quarter of each cycle at every corner, where an lvt switch never turns off at ff
 xs2_i if_in lo_in tail_i vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=2.175 pd=1.16 ps=6.74
-xmt_i tail_i rf_tail foot_i vss sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=20 ad=7.25 as=7.97 pd=5.8 ps=11.4 $ the RF transconductor, 0.87 mA and 6.3 mS at tt (0.71 mA at ss, 1.04 mA at ff). Its drain sits 0.1 to 0.6 V below the reference diode's, so the l=0.15 device carries about 60 % of the 10:1 copy
-xmen_i foot_i en vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=10 ad=4.35 as=5.22 pd=2.9 ps=9.48
+xmt_i tail_i rf_tail foot_i vss sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=20 ad=7.25 as=7.97 pd=5.8 ps=11.4 $ the RF transconductor, 1.04 mA at tt. Its drain sits well below the reference diode's, so the l=0.15 device carries less than the 10:1 copy
+xmen_i foot_i en vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=20 ad=17.4 as=18.27 pd=5.8 ps=18.96 $ its resistance degenerates the tail and its drop sets the tail current through DIBL, so four times the width that switching needs (design notes, core headroom)
 xct_i if_ip if_in sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 50 fF. The MOSCap banks give most of the timing capacitance
 xhold_ip if_ip en_n hold vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ closed in power-down, so en moves no charge through the bank capacitors
 xhold_in if_in en_n hold vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * CELL Q
-xhead_q rail_q en_n vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=4.64 ps=15.22
+xhead_q rail_q en_n vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=24.65 pd=9.28 ps=26.82
 xrl_qp rail_q lo_qp vss sky130_fd_pr__res_high_po w=1.41 l=1.6
 xrl_qn rail_q lo_qn vss sky130_fd_pr__res_high_po w=1.41 l=1.6
 xml_qp lo_qp load_qp rail_q rail_q sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74
@@ -45,7 +45,7 @@ xm2_q lo_qn lo_qp if_qn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=8 ad=2.9 
 xs1_q if_qp lo_qp tail_q vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=2.175 pd=1.16 ps=6.74
 xs2_q if_qn lo_qn tail_q vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=2.175 pd=1.16 ps=6.74
 xmt_q tail_q rf_tail foot_q vss sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=20 ad=7.25 as=7.97 pd=5.8 ps=11.4
-xmen_q foot_q en vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=10 ad=4.35 as=5.22 pd=2.9 ps=9.48
+xmen_q foot_q en vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=20 ad=17.4 as=18.27 pd=5.8 ps=18.96
 xct_q if_qp if_qn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xhold_qp if_qp en_n hold vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhold_qn if_qn en_n hold vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -204,10 +204,10 @@ xrwell_tune vtune wtune vss sky130_fd_pr__res_high_po w=0.35 l=5 $ about 5 kohm 
 xrwell_trim vtrim wtrim vss sky130_fd_pr__res_high_po w=0.35 l=5
 
 * HOLD REPLICA
-* A tenth of a half cell, always on. Its load is lighter than RL because the running sources sit
-* about 0.14 V above the balanced point, and hold must sit where they run
+* A small copy of a half cell without a foot, always on. Its load is set where the running sources
+* sit, not at RL's ratio, because hold must sit where they run
 xrep_head rep_rail vss vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrep_load rep_rail rep_drain vss sky130_fd_pr__res_high_po w=0.35 l=1.15 $ trimmed on the extracted core so that hold lands near the running source average at tt, ss and ff
+xrep_load rep_rail rep_drain vss sky130_fd_pr__res_high_po w=0.35 l=1.65 $ shorter costs IF purity at tt, longer the function figure at ss (design notes, core headroom)
 xrep_pair rep_drain rep_drain hold vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrep_switch hold rep_drain rep_tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrep_source rep_tail rf_tail vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58

@@ -1937,6 +1937,120 @@ Six of the twelve points miss 12 dB, every one of them at 85 C. Heat costs
 2.4 to 3.0 dB in the core and 2 to 5 dB in the LNA, and 1.62 V costs
 another 2 dB in the core against 1.98 V.
 
+Core headroom at 1.62 V
+-----------------------
+
+At 1.62 V and 85 C the core lost 2.8 dB against 1.98 V and -20 C at tt.
+The stack from vdd to vss holds the header, RL, the pair, a switch, the
+tail and the foot, and at 1.62 V the tail's drain sat 0.29 V above vss at
+its lowest. We tried one change at a time on Magic's netlist of the core of
+commit f38f8c7, with the units of a device repeated or its body moved in
+the netlist (*scratch* chain runs at tt, 1.62 V and 85 C, code 36, vtune set
+for 2.41 GHz within 1.4 %):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - LNA (dB)
+     - Core (dB)
+     - Chain (dB)
+     - LO (GHz)
+   * - none
+     - 13.98
+     - -5.18
+     - 8.22
+     - 2.401
+   * - headers twice as wide
+     - 13.99
+     - -4.90
+     - 8.53
+     - 2.397
+   * - pair body on its own source
+     - 13.82
+     - -4.34
+     - 8.93
+     - 2.437
+   * - foot twice as wide
+     - 13.63
+     - -3.67
+     - 9.40
+     - 2.423
+   * - foot four times as wide
+     - 13.45
+     - -3.00
+     - 9.84
+     - 2.427
+   * - headers twice, foot twice
+     - 13.63
+     - -3.25
+     - 9.82
+     - 2.423
+   * - headers twice, foot four times
+     - 13.43
+     - -2.49
+     - 10.37
+     - 2.429
+   * - headers twice, pair body on source
+     - 13.83
+     - -4.06
+     - 9.22
+     - 2.436
+   * - headers twice, pair body on source, foot four times
+     - 13.51
+     - -1.76
+     - 11.10
+     - 2.393
+   * - headers twice, pair body on source, tail 1.3 times as wide
+     - 13.05
+     - -3.33
+     - 9.18
+     - 2.436
+
+The foot is the largest lever. It sits under the tail, so its
+on-resistance degenerates the RF transconductor and its drop comes off the
+tail's Vds, which at l = 0.15 um sets the tail current through the
+drain-induced shift of the threshold. A wider tail loads the LNA and lost
+more there than the core gained. The pair's body on its source is worth
+another 0.75 dB, but each pair device would need its own p-well in deep
+n-well, because the two devices of a pair have different sources, and that
+was not drawn.
+
+We drew headers of 160 um (32 fingers) and feet of 120 um (20 fingers of
+6 um). The core grew from 19228 to 19526 um2, LVS matches and DRC is open
+only on Magic's licon.16 tool row (``signoff run signoff/core.toml --only
+drc,lvs``). The hold replica then no longer matched the running sources.
+With more tail current through RL the sources ran below hold, by 29, 13 and
+43 mV at tt, ss and ff, and the IF fit read the sources' slow walk toward
+their running value through the bank MIMs as a frequency error. A longer
+replica load lowers hold (*scratch* chain runs at the sign-off corners,
+codes 32, 40 and 25):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Replica load
+     - Sources minus hold, tt, ss, ff (mV)
+     - Function, tt, ss, ff (MHz)
+     - IF purity at tt (dB)
+   * - 1.15 um
+     - -29, -13, -43
+     - 0.72, 0.22, 0.97
+     - 16.6
+   * - 1.35 um
+     - -20, -5, -32
+     - 0.43, 0.02, 0.69
+     - 19.5
+   * - 1.55 um
+     - -10, +3, -22
+     - 0.19, 0.26, 0.41
+     - 23.8
+
+The replica's header had been a twentieth of the old one, and doubling it
+raised hold by another 21 mV at each corner, so the replica keeps its
+header and the load became 1.75 um, which puts tt near zero, ss about
+10 mV above and ff about 10 mV below hold by the slopes above.
+
 LNA headroom at 1.62 V
 ----------------------
 

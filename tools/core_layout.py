@@ -13,12 +13,12 @@ ROOT = Path(__file__).resolve().parent.parent
 # for a resistor, the side for a MIM. A bank row gives its varactor count and size, and the
 # well and bias lines it hangs on.
 MOS = {
-    "head":        ("pfet_01v8",     80,   0.15, 16),
+    "head":        ("pfet_01v8",     160,  0.15, 32),
     "load":        ("pfet_01v8_lvt", 8,    0.35, 4),
     "pair":        ("nfet_01v8_lvt", 20,   0.15, 8),
     "switch":      ("nfet_01v8",     10,   0.15, 4),
     "tail":        ("nfet_01v8",     50,   0.15, 20),
-    "foot":        ("nfet_01v8",     30,   0.15, 10),
+    "foot":        ("nfet_01v8",     120,  0.15, 20),
     "hold":        ("nfet_01v8",     1,    0.15, 1),
     "inv_p":       ("pfet_01v8",     8,    0.15, 2),
     "inv_n":       ("nfet_01v8",     8,    0.15, 2),
@@ -39,7 +39,7 @@ RES = {
     "couple":   (0.35, 4),
     "bank":     (0.35, 64),
     "well":     (0.35, 5),
-    "rep_load": (0.35, 1.15),
+    "rep_load": (0.35, 1.65),
     "delay":    (0.35, 24),
 }
 MIM = {"timing": 5, "couple": 7, "bank": 20, "hold": 10, "delay": 14}
