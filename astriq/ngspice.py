@@ -74,14 +74,15 @@ TRANSIENT_TRIES = (
     ".option method=gear itl4=200 noopiter",
 )
 SOLVER_LINE = "* TRANSIENT SOLVER"
-OVERFLOW = "out of range for cosh"
+# The varactor's charge, a B-source named bcg in ngspice, overflows in log(cosh()) or in a product.
+OVERFLOW = re.compile(r"out of range for cosh|out of range for \S+\s*\n\s*in line b\.\S*\.bcg\b")
 FIRST_STEP = re.compile(r"timestep too small; time = ([-+.0-9eE]+)", re.IGNORECASE)
 FIRST_STEP_END = 1e-15     # s, far below the first step of any receiver run
 
 
 def _may_try_again(log):
     """The varactor's overflow, or a stop on the first time step, anywhere in the log."""
-    return OVERFLOW in log or any(float(time) < FIRST_STEP_END for time in FIRST_STEP.findall(log))
+    return bool(OVERFLOW.search(log)) or any(float(time) < FIRST_STEP_END for time in FIRST_STEP.findall(log))
 
 
 def run_transient(folder, deck, text, program=None):
@@ -106,5 +107,5 @@ def run_transient(folder, deck, text, program=None):
                 raise
         for suffix in (".spice", ".log"):
             (folder / f"{stem}{suffix}").replace(folder / f"{stem}_try{number}{suffix}")
-        print(f"{folder / deck}: try {number} ({options}) failed at the operating point or first step, trying again",
+        print(f"{folder / deck}: try {number} ({options}) printed the varactor overflow or stopped on its first step, trying again",
               file=sys.stderr)

@@ -97,6 +97,35 @@ def test_transient_tries_the_next_setting_after_an_overflow(tmp_path, passes, tr
     assert not (tmp_path / "run" / f"t_try{tries}.spice").exists()
 
 
+# stands in for ngspice: the varactor's charge overflows in a product late in the run unless the deck holds noopiter
+FAKE_PRODUCT = """#!/bin/sh
+if ! grep -q "noopiter" "$2"; then
+    echo "Error: 3.24089e+307, 8 out of range for *"
+    echo "    in line b.xdut.xcore.x77.bcg"
+    echo 'doAnalyses: TRAN:  Timestep too small; time = 5.1462e-10, timestep = 5e-24: trouble with node "xdut.xcore.x26.p2"'
+    echo "tran simulation(s) aborted"
+    exit 1
+fi
+echo "ran with: $(grep '^.option' "$2")"
+"""
+
+
+def test_transient_tries_the_next_setting_after_a_varactor_product_overflow(tmp_path):
+    from astriq.ngspice import SOLVER_LINE, TRANSIENT_TRIES, run_transient
+    program = fake_ngspice(tmp_path, FAKE_PRODUCT)
+    log = run_transient(tmp_path / "run", "t.spice", f"title\n{SOLVER_LINE}\n.end\n", program)
+    assert log.strip() == f"ran with: {TRANSIENT_TRIES[1]}"
+    assert "x77.bcg" in (tmp_path / "run" / "t_try1.log").read_text()
+
+
+def test_transient_product_overflow_elsewhere_is_raised(tmp_path):
+    from astriq.ngspice import SOLVER_LINE, run_transient
+    program = fake_ngspice(tmp_path, FAKE_PRODUCT.replace("x77.bcg", "xlna.bsource"))
+    with pytest.raises(MeasurementError, match="out of range"):
+        run_transient(tmp_path / "run", "t.spice", f"title\n{SOLVER_LINE}\n.end\n", program)
+    assert not (tmp_path / "run" / "t_try1.spice").exists()
+
+
 def test_transient_overflow_on_every_try_fails(tmp_path):
     from astriq.ngspice import SOLVER_LINE, run_transient
     program = fake_ngspice(tmp_path, FAKE_NGSPICE.replace("{passes}", "no deck holds this"))
