@@ -2023,8 +2023,11 @@ drc,lvs``). The hold replica then no longer matched the running sources.
 With more tail current through RL the sources ran below hold, by 29, 13 and
 43 mV at tt, ss and ff, and the IF fit read the sources' slow walk toward
 their running value through the bank MIMs as a frequency error. A longer
-replica load lowers hold (*scratch* chain runs at the sign-off corners,
-codes 32, 40 and 25):
+replica load lowers hold. The first three rows are *scratch* chain runs at
+the sign-off corners with the LNA of commit f38f8c7 (codes 32, 40 and 25);
+the last three are ``signoff sim signoff/astriq.toml chain --corner
+tt,ss,ff`` with the LNA of the next note, on the tree of commit dec1108
+with the load changed:
 
 .. list-table::
    :header-rows: 1
@@ -2045,11 +2048,36 @@ codes 32, 40 and 25):
      - -10, +3, -22
      - 0.19, 0.26, 0.41
      - 23.8
+   * - 1.65 um
+     - not read
+     - 0.245, 0.409, 0.119
+     - 26.4
+   * - 1.70 um
+     - not read
+     - 0.263, 0.480, 0.093
+     - 28.4
+   * - 1.75 um
+     - not read
+     - 0.267, 0.517, 0.063
+     - 30.7
 
 The replica's header had been a twentieth of the old one, and doubling it
 raised hold by another 21 mV at each corner, so the replica keeps its
-header and the load became 1.75 um, which puts tt near zero, ss about
-10 mV above and ff about 10 mV below hold by the slopes above.
+header. A shorter load costs IF purity at tt and a longer one the function
+figure at ss, and the two rows leave a window about 0.1 um wide. The load
+is 1.65 um, with 1.4 dB of purity and 0.09 MHz of function to spare in
+those runs. The ss run at 1.70 um first stopped in a tuning run on an
+overflow in a varactor's charge source that the retry of the note on
+varactor divergence did not cover (next paragraph) and gave its figure
+on the third solver setting when run again
+with the retry extended.
+
+That run stopped 0.51 ns into the transient on "out of range for *" in the
+charge source of a cap_var_lvt (``b.xdut.xcore.x77.bcg``), and then on a
+5e-24 s step. It was neither the cosh overflow nor a stop on the first
+step, so it was raised. A log that names a varactor's charge source in an
+"out of range" error is now tried again with the next solver setting as
+well (``astriq.ngspice.run_transient``, with tests).
 
 LNA headroom at 1.62 V
 ----------------------
@@ -2249,9 +2277,68 @@ Open points
    - S11 at ss and 85 C still misses -8 dB. The input there is
      131+33j ohm, and more loop gain is what it needs. The smaller cfb that
      fixed it cost the settling row.
-   - Gain at 1.62 V and 85 C is 13.7 to 14.9 dB, short of 16 dB. At ff the
+   - Gain in lna_ac at 1.62 V and 85 C is 13.7 to 14.9 dB. At ff the
      cause is gm at 85 C and the capacitance on out, not headroom.
    - lna_loop closes its loop through a 5 pF copy of cfb (w = l = 50 um),
      while xcfb has been 3.2 pF (w = l = 40 um) since commit 02da370, so its
      phase margin is that of a loop with a larger cfb.
    - Settling at 1.62 V and 85 C and at the other extremes was not run.
+
+Gain at 1.62 V and 85 C after both changes
+------------------------------------------
+
+The whole range was recorded again on commit dec1108, which holds the core
+and LNA changes of the two notes above, with ``signoff sim
+signoff/astriq.toml chain --corner tt,ss,ff --at vdd=1.62,1.98 --at
+temp=-20,85``. The trim chose codes 34, 41 and 26.
+
+.. list-table:: Chain gain in dB, LNA in the chain and core in brackets
+   :header-rows: 1
+
+   * - Process
+     - 1.62 V, -20 C
+     - 1.98 V, -20 C
+     - 1.62 V, 85 C
+     - 1.98 V, 85 C
+   * - tt
+     - 16.67 (17.10, 0.11)
+     - 18.87 (17.63, 1.71)
+     - 10.98 (13.96, -2.45)
+     - 13.09 (14.60, -1.05)
+   * - ss
+     - 16.24 (17.21, -0.30)
+     - 18.76 (17.90, 1.47)
+     - 10.50 (13.94, -2.77)
+     - 13.38 (14.95, -0.90)
+   * - ff
+     - 15.83 (15.92, 0.40)
+     - 17.77 (16.40, 1.84)
+     - 9.83 (13.03, -2.71)
+     - 11.54 (13.65, -1.66)
+
+Every point gained 1.4 to 4.6 dB against the first record, and eight of the twelve now meet 12 dB.
+The four misses are all at 85 C: tt, ss and ff at 1.62 V, and ff at
+1.98 V. At those points the core loses 2.5 to 3.5 dB against its -20 C
+figure at the same supply, and the LNA 2.8 to 3.3 dB. The function figure is
+0.09 to 0.41 MHz at all twelve points. IF purity, a row at tt only, is
+21.0 dB at tt and 24.6 dB at ss with 1.98 V and 85 C, and 29 dB or more
+elsewhere.
+
+We made three attempts at the hot points, each recorded above:
+
+#. Core headroom (headers twice, feet four times as wide, replica load
+   1.65 um). Drawn and kept. It raised the core at tt, 1.62 V, 85 C from
+   -5.18 to -2.49 dB.
+#. LNA headroom (PMOS load share, ib_lna 54 uA). Kept. The LNA in the
+   chain at ss, 1.62 V, 85 C went from 11.75 to 13.94 dB between the two
+   records.
+#. Pair body on its own source, on top of the first. *Scratch* only, worth
+   0.75 dB in the core at tt, 1.62 V, 85 C, and not drawn, because each
+   pair device would need its own p-well in deep n-well. Its 0.75 dB on
+   top of 10.98 dB still leaves tt at 11.7 dB.
+
+At 85 C both stages run at bias currents fixed from the constant iref, and
+gm falls with mobility. The shortfall of 1.0 to 2.2 dB at 1.62 V is more
+than the third attempt gives, and the earlier constant-gm LNA bias (note on
+gain on the extracted core) broke the IF purity at tt. The four points
+stay in the pending list with these figures.

@@ -327,3 +327,9 @@ bench.
        fixed-seed samples; its results and the mechanism of the slow
        samples are in the design notes.
      - that recorded run (``tables/startup_mismatch.txt``).
+   * - AA
+     - The chain ran each process only at its own corner, never hot at 1.62 V.
+     - high
+     - Wider core headers and feet, and an LNA load share. Four 85 C points
+       still miss.
+     - project row conversion_gain_low_hot.

@@ -2,7 +2,7 @@
 
 ASTRIQ is an inductorless 2.41 GHz receiver front end for SKY130, delivered as a hard macro with production frequency trim. A 50 ohm RF input is amplified by a shunt-shunt feedback LNA and down-converted to a 40 MHz low IF by a quadrature RC relaxation VCO whose two cells are also single-balanced mixers. The LO is trimmed in production by a 6-bit PMOS current DAC and tuned in operation by MOSCaps. The macro runs from 1.62 to 1.98 V and -20 to 85 C.
 
-The LO is trimmed on capacitance. The trim DAC makes vtrim, which sets three MOSCap trim sub-banks on each pair source, and the tail current is fixed. The core is drawn by `tools/core_layout.py`, and every receiver bench simulates its extracted netlist, with each MOSCap bank's parallel varactor units as one instance of the kit's device with m (design notes, simulation time). On the extracted core the trim reaches 2.41 GHz within 1 % at tt, ss and ff and vtune holds it over supply and temperature at all 12 points, and every bias node settles within 20 ns of enable, but the conversion gain misses 12 dB at ff, because the drawn core's cells switch softly at 2.41 GHz. Every open item, with its reason, is in `signoff/pending`.
+The LO is trimmed on capacitance. The trim DAC makes vtrim, which sets three MOSCap trim sub-banks on each pair source, and the tail current is fixed. The core is drawn by `tools/core_layout.py`, and every receiver bench simulates its extracted netlist, with each MOSCap bank's parallel varactor units as one instance of the kit's device with m (design notes, simulation time). On the extracted core the trim reaches 2.41 GHz within 1 % at tt, ss and ff and vtune holds it over supply and temperature at all 12 points, and every bias node settles within 20 ns of enable. The conversion gain meets 12 dB at every supply and temperature extreme at -20 C and at tt and ss with 1.98 V and 85 C. It misses at 85 C with 1.62 V at tt, ss and ff (9.8 to 11.0 dB) and at ff with 1.98 V (11.5 dB), because both stages run at bias currents fixed from iref and lose gm hot, and the drawn core's cells switch softly at 2.41 GHz. Every open item, with its reason, is in `signoff/pending`.
 
 ```
                           vtune (10 kohm)
@@ -19,7 +19,7 @@ The LO is trimmed on capacitance. The trim DAC makes vtrim, which sets three MOS
 
 | Block | File | Content |
 |---|---|---|
-| LNA | `circuits/lna.spice` | cascoded CS stage with a res_high_po load, CD follower feeding back through a MIM and Rfb, input DC block, C2 to rf_tail, a held replica for power-down |
+| LNA | `circuits/lna.spice` | cascoded CS stage with a res_high_po load and a PMOS share of its current, CD follower feeding back through a MIM and Rfb, input DC block, C2 to rf_tail, a held replica for power-down |
 | QVCO-mixer core | `circuits/qvco_core.spice` | two relaxation cells with PMOS headers and regular-threshold commutating switches, MIM timing capacitors, AC-coupled PMOS-load coupling, trim and tuning MOSCap banks, source hold replica, a one-shot on en that ties each bank gate to its bias tap while the amplitude builds; drawn by `tools/core_layout.py` |
 | Trim DAC | `circuits/trim_dac.spice` | 6-bit binary-weighted PMOS current DAC, one kit device per bit, unit 1.25 uA, 10 pF filter on vtrim |
 | Bias | `circuits/bias.spice` | iref mirror, DAC master, tail reference with C1 and a servo that holds rf_tail on it, LNA reference, PMOS load bias, MOSCap bias |
@@ -28,34 +28,37 @@ The LO is trimmed on capacitance. The trim DAC makes vtrim, which sets three MOS
 
 ## Results
 
-The figures below are from the CI run of commit bb57a05 on a clean clone (`.ci/run`, 2026-12-24), with the extracted core in the receiver and the LNA, bias, DAC and IF buffers from their schematics. Each process corner runs at its own supply and temperature (tt 1.8 V and 27 C, ss 1.62 V and -20 C, ff 1.98 V and 85 C), the trim rows at 1.8 V and 27 C, and the tuning reach at the four supply and temperature extremes of each process. Power and IF purity are rows at tt only. The full table is written by `signoff run` to `build/signoff/astriq/spec/table.md`.
+The figures below are from `signoff run signoff/astriq.toml` and `signoff run signoff/core.toml` on commit dec1108, with the extracted core in the receiver and the LNA, bias, DAC and IF buffers from their schematics. Each process corner runs at its own supply and temperature (tt 1.8 V and 27 C, ss 1.62 V and -20 C, ff 1.98 V and 85 C), the trim rows at 1.8 V and 27 C, and the tuning reach at the four supply and temperature extremes of each process. Power and IF purity are rows at tt only. The full table is written by `signoff run` to `build/signoff/astriq/spec/table.md`.
 
 | Figure | Specification | tt | ss | ff | From |
 |---|---|---|---|---|---|
-| Conversion gain (dB) | at least 12 | 13.33 | 13.54 | 10.09 | extracted core |
-| I/Q phase error (deg) | 4 or less | 2.11 | 1.95 | 2.07 | extracted core |
-| IF purity (dB) | at least 25 | 39.1 |  |  | extracted core |
-| IF frequency error (MHz) | 0.5 or less | 0.140 | 0.286 | 0.033 | extracted core |
-| Start-up (ns) | 20 or less | 9.08 | 11.82 | 7.64 | extracted core |
-| Sequence error (deg) | 45 or less | 2.10 | 2.19 | 1.93 | extracted core |
-| Supply power (mW) | 18 or less | 16.1 |  |  | extracted core |
-| Trim error at 1.8 V, 27 C (%) | 1 or less | 0.245 | 0.209 | 0.401 | extracted core |
-| Trim range margin (%) | at least 0 | 13.1 | 0.83 | 15.0 | extracted core |
-| Tuning reach margin, worst point (%) | at least 0 | 4.93 | 2.77 | 4.42 | extracted core |
-| LNA S11 (dB) | -8 or better | -16.6 | -11.3 | -18.6 | schematic |
-| LNA noise figure (dB) | 7 or less | 5.17 | 4.14 | 6.49 | schematic |
-| LNA loop phase margin (deg) | at least 45 | 77.5 | 70.4 | 94.1 | schematic |
-| LNA settling (ns) | 20 or less | 1.33 | 2.51 | 10.2 | schematic |
-| Tail servo phase margin (deg) | at least 45 (project row) | 67.0 | 65.4 | 70.8 | schematic |
-| LNA gain in the chain (dB) | | 16.35 | 17.02 | 13.91 | schematic LNA, extracted core load |
-| Core gain (dB) | | -2.51 | -2.77 | -3.40 | extracted core |
-| IF buffer gain (dB) | | -0.48 | -0.62 | -0.38 | schematic |
-| Codes 0 and 63 (GHz) | | 1.795 to 2.726 | 1.650 to 2.430 | 2.049 to 3.179 | extracted core |
-| Start-up run's LO over 15 to 30 ns against its final LO (%) | | +0.07 | -0.17 | +0.07 | extracted core |
+| Conversion gain (dB) | at least 12 | 15.29 | 16.24 | 11.54 | extracted core |
+| Conversion gain at 1.62 V and 85 C (dB) | at least 12 (project row) | 10.98 | 10.50 | 9.83 | extracted core |
+| I/Q phase error (deg) | 4 or less | 1.35 | 1.50 | 1.68 | extracted core |
+| IF purity (dB) | at least 25 | 26.4 |  |  | extracted core |
+| IF frequency error (MHz) | 0.5 or less | 0.245 | 0.409 | 0.119 | extracted core |
+| Start-up (ns) | 20 or less | 9.29 | 11.93 | 7.55 | extracted core |
+| Sequence error (deg) | 45 or less | 2.05 | 2.06 | 1.82 | extracted core |
+| Supply power (mW) | 18 or less | 17.3 |  |  | extracted core |
+| Trim error at 1.8 V, 27 C (%) | 1 or less | 0.279 | 0.266 | 0.125 | extracted core |
+| Trim range margin (%) | at least 0 | 15.5 | 3.33 | 13.9 | extracted core |
+| Tuning reach margin, worst point (%) | at least 0 | 4.91 | 3.85 | 4.69 | extracted core |
+| LNA S11 (dB) | -8 or better | -14.7 | -9.6 | -17.1 | schematic |
+| LNA noise figure (dB) | 7 or less | 5.22 | 4.19 | 6.54 | schematic |
+| LNA loop phase margin (deg) | at least 45 | 75.5 | 65.8 | 91.3 | schematic |
+| LNA settling (ns) | 20 or less | 1.37 | 2.83 | 1.91 | schematic |
+| Tail servo phase margin (deg) | at least 45 (project row) | 67.2 | 65.6 | 71.0 | schematic |
+| LNA gain in the chain (dB) | | 15.90 | 17.21 | 13.65 | schematic LNA, extracted core load |
+| Core gain (dB) | | -0.10 | -0.30 | -1.66 | extracted core |
+| IF buffer gain (dB) | | -0.51 | -0.66 | -0.39 | schematic |
+| Codes 0 and 63 (GHz) | | 1.826 to 2.784 | 1.686 to 2.490 | 2.075 to 3.239 | extracted core |
+| Start-up run's LO over 15 to 30 ns against its final LO (%) | | +0.25 | -0.05 | +0.30 | extracted core |
 
-The drawn core alone (`signoff/core.toml`, the same run) gives an I/Q phase error of 2.13, 2.26 and 1.92 degrees at tt, ss and ff near 2.41 GHz, with LVS matched and DRC open only on Magic's licon.16 tool row. The core is 19228 um2.
+Over the four supply and temperature extremes of each process (`signoff sim signoff/astriq.toml chain --corner tt,ss,ff --at vdd=1.62,1.98 --at temp=-20,85` on commit dec1108), the conversion gain is 15.8 to 18.9 dB at -20 C, 13.1 and 13.4 dB at tt and ss with 1.98 V and 85 C, and 11.54 dB at ff with 1.98 V and 85 C. The start-up run's 15 to 30 ns reading lies beyond the plan's 0.2 % at tt and ff (pending list).
 
-The 20 fixed-seed mismatch samples of the quadrature bench are a stretch row. All 20 gave a value in that run, from -6.3 to +16.6 degrees, which is -15.5 to +20.1 degrees at 3 sigma against 5 degrees. Cell I led cell Q by 83.5 to 105.3 degrees in every sample, so none flipped the sequence. The varactor units of a bank share one mismatch draw in the simulated netlist, which overstates the banks' part of that figure. Start-up under mismatch at ss is recorded by `make startup-mismatch` (design notes): 4 of 20 samples settle in 27 to 41 ns.
+The drawn core alone (`signoff/core.toml`, the same commit) gives an I/Q phase error of 2.03, 2.08 and 1.90 degrees at tt, ss and ff near 2.41 GHz, with LVS matched and DRC open only on Magic's licon.16 tool row. The core is 19526 um2.
+
+The 20 fixed-seed mismatch samples of the quadrature bench are a stretch row. All 20 gave a value in that run, from -11.0 to +14.9 degrees, which is -16.6 to +20.2 degrees at 3 sigma against 5 degrees. Cell I led cell Q by 79.6 to 102.8 degrees in every sample, so none flipped the sequence. The varactor units of a bank share one mismatch draw in the simulated netlist, which overstates the banks' part of that figure. Start-up under mismatch at ss is recorded by `make startup-mismatch` (design notes) on an earlier core: 4 of 20 samples settle in 27 to 41 ns.
 
 ## Tools and commands
 
