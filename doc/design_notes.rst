@@ -2342,3 +2342,17 @@ gm falls with mobility. The shortfall of 1.0 to 2.2 dB at 1.62 V is more
 than the third attempt gives, and the earlier constant-gm LNA bias (note on
 gain on the extracted core) broke the IF purity at tt. The four points
 stay in the pending list with these figures.
+
+Power-on and en
+---------------
+
+The bias block has no enable, so the start-up row holds only from an en edge
+on a settled bias. We ran the whole receiver once from power-on to find how
+long en must wait (*scratch* transient on the tree of commit dec1108,
+extracted core, ss at 1.62 V and -20 C, code 41, vtune 0.9 V, 20 ps
+maximum step). vdd and iref rose from zero in 1 ns with en held low, and
+en rose 2 us later. The LO settled 12.0 ns after that edge, against
+11.9 ns for the start-up bench at the same corner, and vtrim at the edge
+was 0.75 mV below its value 100 ns later. The ports table of the README
+therefore asks for vdd and iref to be stable for 2 us before en is
+asserted. No shorter wait was run.
