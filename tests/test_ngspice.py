@@ -97,35 +97,6 @@ def test_transient_tries_the_next_setting_after_an_overflow(tmp_path, passes, tr
     assert not (tmp_path / "run" / f"t_try{tries}.spice").exists()
 
 
-# stands in for ngspice: the varactor's charge overflows in a product late in the run unless the deck holds noopiter
-FAKE_PRODUCT = """#!/bin/sh
-if ! grep -q "noopiter" "$2"; then
-    echo "Error: 3.24089e+307, 8 out of range for *"
-    echo "    in line b.xdut.xcore.x77.bcg"
-    echo 'doAnalyses: TRAN:  Timestep too small; time = 5.1462e-10, timestep = 5e-24: trouble with node "xdut.xcore.x26.p2"'
-    echo "tran simulation(s) aborted"
-    exit 1
-fi
-echo "ran with: $(grep '^.option' "$2")"
-"""
-
-
-def test_transient_tries_the_next_setting_after_a_varactor_product_overflow(tmp_path):
-    from astriq.ngspice import SOLVER_LINE, TRANSIENT_TRIES, run_transient
-    program = fake_ngspice(tmp_path, FAKE_PRODUCT)
-    log = run_transient(tmp_path / "run", "t.spice", f"title\n{SOLVER_LINE}\n.end\n", program)
-    assert log.strip() == f"ran with: {TRANSIENT_TRIES[1]}"
-    assert "x77.bcg" in (tmp_path / "run" / "t_try1.log").read_text()
-
-
-def test_transient_product_overflow_elsewhere_is_raised(tmp_path):
-    from astriq.ngspice import SOLVER_LINE, run_transient
-    program = fake_ngspice(tmp_path, FAKE_PRODUCT.replace("x77.bcg", "xlna.bsource"))
-    with pytest.raises(MeasurementError, match="out of range"):
-        run_transient(tmp_path / "run", "t.spice", f"title\n{SOLVER_LINE}\n.end\n", program)
-    assert not (tmp_path / "run" / "t_try1.spice").exists()
-
-
 def test_transient_overflow_on_every_try_fails(tmp_path):
     from astriq.ngspice import SOLVER_LINE, run_transient
     program = fake_ngspice(tmp_path, FAKE_NGSPICE.replace("{passes}", "no deck holds this"))
@@ -145,12 +116,29 @@ echo "ran with: $(grep '^.option' "$2")"
 """
 
 
-def test_transient_tries_the_next_setting_after_a_first_step_failure(tmp_path):
+# stands in for ngspice: the varactor's charge overflows in a product late in the run unless the deck holds noopiter
+FAKE_PRODUCT = """#!/bin/sh
+if ! grep -q "noopiter" "$2"; then
+    echo "Error: 3.24089e+307, 8 out of range for *"
+    echo "    in line b.xdut.xcore.x77.bcg"
+    echo 'doAnalyses: TRAN:  Timestep too small; time = 5.1462e-10, timestep = 5e-24: trouble with node "xdut.xcore.x26.p2"'
+    echo "tran simulation(s) aborted"
+    exit 1
+fi
+echo "ran with: $(grep '^.option' "$2")"
+"""
+
+
+@pytest.mark.parametrize("script, marker", [
+    (FAKE_STEP.replace("{time}", "2.38419e-21"), "Timestep too small"),
+    (FAKE_PRODUCT, "x77.bcg"),
+], ids=["first step", "varactor product"])
+def test_transient_tries_the_next_setting_after_a_divergence(tmp_path, script, marker):
     from astriq.ngspice import SOLVER_LINE, TRANSIENT_TRIES, run_transient
-    program = fake_ngspice(tmp_path, FAKE_STEP.replace("{time}", "2.38419e-21"))
+    program = fake_ngspice(tmp_path, script)
     log = run_transient(tmp_path / "run", "t.spice", f"title\n{SOLVER_LINE}\n.end\n", program)
     assert log.strip() == f"ran with: {TRANSIENT_TRIES[1]}"
-    assert "Timestep too small" in (tmp_path / "run" / "t_try1.log").read_text()
+    assert marker in (tmp_path / "run" / "t_try1.log").read_text()
 
 
 def test_transient_first_step_failure_after_many_error_lines(tmp_path):
@@ -162,10 +150,14 @@ def test_transient_first_step_failure_after_many_error_lines(tmp_path):
     assert "model warning 5" in (tmp_path / "run" / "t_try1.log").read_text()
 
 
-def test_transient_later_step_failure_is_raised(tmp_path):
+@pytest.mark.parametrize("script, message", [
+    (FAKE_STEP.replace("{time}", "3.12e-08"), "time = 3.12e-08"),
+    (FAKE_PRODUCT.replace("x77.bcg", "xlna.bsource"), "out of range"),
+], ids=["later step", "other B-source"])
+def test_transient_other_divergence_is_raised(tmp_path, script, message):
     from astriq.ngspice import SOLVER_LINE, run_transient
-    program = fake_ngspice(tmp_path, FAKE_STEP.replace("{time}", "3.12e-08"))
-    with pytest.raises(MeasurementError, match="time = 3.12e-08"):
+    program = fake_ngspice(tmp_path, script)
+    with pytest.raises(MeasurementError, match=message):
         run_transient(tmp_path / "run", "t.spice", f"title\n{SOLVER_LINE}\n.end\n", program)
     assert not (tmp_path / "run" / "t_try1.spice").exists()
 
