@@ -56,7 +56,7 @@ The figures below are from `signoff run signoff/astriq.toml` and `signoff run si
 
 Over the four supply and temperature extremes of each process (`signoff sim signoff/astriq.toml chain --corner tt,ss,ff --at vdd=1.62,1.98 --at temp=-20,85` on commit dec1108), the conversion gain is 15.8 to 18.9 dB at -20 C, 13.1 and 13.4 dB at tt and ss with 1.98 V and 85 C, and 11.54 dB at ff with 1.98 V and 85 C. The start-up run's 15 to 30 ns reading lies beyond the plan's 0.2 % at tt and ff (pending list).
 
-The drawn core alone (`signoff/core.toml`, the same commit) gives an I/Q phase error of 2.03, 2.08 and 1.90 degrees at tt, ss and ff near 2.41 GHz, with LVS matched and DRC open only on Magic's licon.16 tool row. The core is 19526 um2.
+The drawn core alone (`signoff/core.toml`, the same commit) gives an I/Q phase error of 2.03, 2.08 and 1.90 degrees at tt, ss and ff near 2.41 GHz, with LVS matched and DRC open only on Magic's licon.16 tool row. The core is 19526 um2 (99.18 x 196.87 um). `doc/qvco_core_layout.png` is a picture of it, written by `python3 tools/layout_png.py --out doc/qvco_core_layout.png --width 600` from the GDS of `make layout`.
 
 The 20 fixed-seed mismatch samples of the quadrature bench are a stretch row. All 20 gave a value in that run, from -11.0 to +14.9 degrees, which is -16.6 to +20.2 degrees at 3 sigma against 5 degrees. Cell I led cell Q by 79.6 to 102.8 degrees in every sample, so none flipped the sequence. The varactor units of a bank share one mismatch draw in the simulated netlist, which overstates the banks' part of that figure. Start-up under mismatch at ss is recorded by `make startup-mismatch` (design notes) on an earlier core: 4 of 20 samples settle in 27 to 41 ns.
 
