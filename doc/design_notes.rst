@@ -1940,7 +1940,7 @@ another 2 dB in the core against 1.98 V.
 Core headroom at 1.62 V
 -----------------------
 
-At 1.62 V and 85 C the core lost 2.8 dB against 1.98 V and -20 C at tt.
+At 1.62 V and 85 C the core lost 2.8 dB against 1.62 V and -20 C at tt.
 The stack from vdd to vss holds the header, RL, the pair, a switch, the
 tail and the foot, and at 1.62 V the tail's drain sat 0.29 V above vss at
 its lowest. We tried one change at a time on Magic's netlist of the core of
@@ -2018,8 +2018,8 @@ was not drawn.
 
 We drew headers of 160 um (32 fingers) and feet of 120 um (20 fingers of
 6 um). The core grew from 19228 to 19526 um2, LVS matches and DRC is open
-only on Magic's licon.16 tool row (``signoff run signoff/core.toml --only
-drc,lvs``). The hold replica then no longer matched the running sources.
+only on Magic's licon.16 tool row (``signoff run signoff/core.toml`` on
+commit dec1108). The hold replica then no longer matched the running sources.
 With more tail current through RL the sources ran below hold, by 29, 13 and
 43 mV at tt, ss and ff, and the IF fit read the sources' slow walk toward
 their running value through the bank MIMs as a frequency error. A longer
@@ -2066,7 +2066,11 @@ raised hold by another 21 mV at each corner, so the replica keeps its
 header. A shorter load costs IF purity at tt and a longer one the function
 figure at ss, and the two rows leave a window about 0.1 um wide. The load
 is 1.65 um, with 1.4 dB of purity and 0.09 MHz of function to spare in
-those runs. The ss run at 1.70 um first stopped in a tuning run on an
+those runs. With it the start-up bench's LO over 15 to 30 ns sits
++0.25 % (tt), -0.05 % (ss) and +0.30 % (ff) from its final LO
+(``signoff run signoff/astriq.toml`` on commit dec1108), beyond the plan's
+0.2 % at tt and ff, because the sources still walk toward their running
+value after en. That item stays in the pending list. The ss run at 1.70 um first stopped in a tuning run on an
 overflow in a varactor's charge source that the retry of the note on
 varactor divergence did not cover (next paragraph) and gave its figure
 on the third solver setting when run again
