@@ -2,7 +2,7 @@
 
 ASTRIQ is an inductorless 2.41 GHz receiver front end for SKY130, delivered as a hard macro with production frequency trim. A 50 ohm RF input is amplified by a shunt-shunt feedback LNA and down-converted to a 40 MHz low IF by a quadrature RC relaxation VCO whose two cells are also single-balanced mixers. The LO is trimmed in production by a 6-bit PMOS current DAC and tuned in operation by MOSCaps. The macro runs from 1.62 to 1.98 V and -20 to 85 C.
 
-The LO is trimmed on capacitance. The trim DAC makes vtrim, which sets three MOSCap trim sub-banks on each pair source, and the tail current is fixed. The core is drawn by `tools/core_layout.py`, and every receiver bench simulates its extracted netlist, with each MOSCap bank's parallel varactor units as one instance of the kit's device with m (design notes, simulation time). On the extracted core the trim reaches 2.41 GHz within 1 % at tt, ss and ff and vtune holds it over supply and temperature at all 12 points, and every bias node settles within 20 ns of enable. The conversion gain meets 12 dB at every supply and temperature extreme at -20 C and at tt and ss with 1.98 V and 85 C. It misses at 85 C with 1.62 V at tt, ss and ff (9.8 to 11.0 dB) and at ff with 1.98 V (11.5 dB), because both stages run at bias currents fixed from iref and lose gm hot, and the drawn core's cells switch softly at 2.41 GHz. Every open item, with its reason, is in `signoff/pending`.
+The LO is trimmed on capacitance. The trim DAC makes vtrim, which sets three MOSCap trim sub-banks on each pair source, and the tail current is fixed. The core is drawn by `tools/core_layout.py`, and every receiver bench simulates its extracted netlist, with each MOSCap bank's parallel varactor units as one instance of the kit's device with m (design notes, simulation time). On the extracted core the trim reaches 2.41 GHz within 1 % at tt, ss and ff and vtune holds it over supply and temperature at all 12 points, and the LO settles within 20 ns of enable, although its reading over 15 to 30 ns still lies up to 0.3 % from its final value at tt and ff. The conversion gain meets 12 dB at every supply and temperature extreme at -20 C and at tt and ss with 1.98 V and 85 C. It misses at 85 C with 1.62 V at tt, ss and ff (9.8 to 11.0 dB) and at ff with 1.98 V (11.5 dB), because both stages run at bias currents fixed from iref and lose gm hot, and the drawn core's cells switch softly at 2.41 GHz. Every open item, with its reason, is in `signoff/pending`.
 
 ```
                           vtune (10 kohm)
