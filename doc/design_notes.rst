@@ -2328,6 +2328,13 @@ figure at the same supply, and the LNA 2.8 to 3.3 dB. The function figure is
 21.0 dB at tt and 24.6 dB at ss with 1.98 V and 85 C, and 29 dB or more
 elsewhere.
 
+The LNA decks were run at the same twelve points on commit 8512cf7
+(``signoff sim signoff/astriq.toml lna_ac lna_noise lna_loop --corner
+tt,ss,ff --at vdd=1.62,1.98 --at temp=-20,85``). S11 misses -8 dB at ss
+and 85 C (-6.0 dB at 1.62 V, -6.8 dB at 1.98 V), NF is 6.69 dB at most
+and the phase margin 65.8 deg at least. At ss, 1.98 V and -20 C the three
+decks still stop on the varactor's overflow in the operating point.
+
 We made three attempts at the hot points, each recorded above:
 
 #. Core headroom (headers twice, feet four times as wide, replica load
