@@ -47,7 +47,7 @@ xsv_nb sv_nb sv_nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 
 xsv_nbo rf_tail sv_nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=0.58 ps=5.16
 
 * LNA REFERENCE
-* 42 units = 54 uA into the LNA replica diode at 0.5 to 0.7 V
+* 42 units, 52.5 uA by ratio and about 54 uA at tt, into the LNA replica diode at 0.5 to 0.7 V
 xmlna ib_lna vbp_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=84 l=4 nf=42 ad=12.18 as=12.76 pd=12.18 ps=16.76
 
 * PMOS LOAD BIAS
