@@ -39,14 +39,16 @@ IF_LOAD_FARAD = 1e-12
 IREF = 50e-6
 
 # RUN LENGTHS AND READING WINDOWS
-# Every bias node settles within 20 ns of the enable edge and the LO is within 0.2 % of
-# its final value from 15 ns on, so the runs stay short.
+# The LO settles within 20 ns of the enable edge by the start-up row's measure, so the
+# runs stay short. At tt and ff it is still falling at 100 ns, because the core's sources
+# walk toward their running value through the bank capacitors, so a reading over 15 to
+# 30 ns is not the LO of later times (short_reading_offset_pct of the start-up bench).
 SHORT_STOP = 30e-9                      # trim, tune, reach and start-up sequence runs
 SHORT_START = 15e-9
 SETTLED_STOP = 60e-9                    # trim bench, reading at the chosen code
 SETTLED_START = 40e-9
 SETTLE_STOP = 100e-9                    # start-up bench, settling run at every corner
-FINAL_START = SETTLE_STOP - 20e-9       # its final amplitude, frequency and LO
+FINAL_START = SETTLE_STOP - 20e-9       # its last 20 ns, the reference of the start-up figures
 LONG_STOP = 70e-9                       # chain, quiet and tone runs
 FIGURE_START = LONG_STOP - 2 / IF_HZ    # two IF periods
 QUADRATURE_STOP = 60e-9

@@ -5,10 +5,11 @@ from astriq.waveform import lo_reading, settle_time
 
 
 def settling(t, lo_i, lo_q):
-    """Settling time of the slower cell, and cell I's LO over the final window and over the short window.
+    """Settling time of the slower cell, and cell I's LO over the last 20 ns and over the short window.
 
-    The run lasts five times the 20 ns in which every bias node settles, so its
-    last 20 ns give the final amplitude and frequency.
+    Settling is judged against the amplitude and frequency over the run's last
+    20 ns. At tt and ff the LO is still falling there, so that reference is the
+    LO at 100 ns, not a final one.
     """
     settle = max(settle_time(t, lo_i, EN_EDGE, FINAL_START), settle_time(t, lo_q, EN_EDGE, FINAL_START))
     final = lo_reading(t, lo_i, FINAL_START, SETTLE_STOP).frequency
@@ -30,7 +31,7 @@ def main():
         leads[kick] = lo_lead_deg(t, lo_i, lo_q, start=SHORT_START)
 
     # The trim, tune and reach runs read the LO from SHORT_START to SHORT_STOP, and
-    # short_reading_offset_pct shows how far that reading lies from the final LO.
+    # short_reading_offset_pct shows how far that reading lies from the LO at 100 ns.
     report(settle_ns=settle * 1e9, final_error_pct=100 * (final / TARGET_HZ - 1),
            short_reading_offset_pct=100 * (short / final - 1), lead_iq_deg=leads["iq"], lead_qi_deg=leads["qi"],
            sequence_error_deg=max(abs(lead - 90) for lead in leads.values()), trim_code=code)

@@ -304,7 +304,8 @@ bench.
        10 ns after en. Readings start at 15 ns and the start-up run lasts
        100 ns.
      - startup bench (short_reading_offset_pct within 0.2 % at tt, ss and
-       ff), and the time-constant table in the design notes.
+       ff, against the LO at 100 ns; tt and ff miss it, pending list), and
+       the time-constant table in the design notes.
    * - X
      - The function figure held by one draw of a 2 MHz scatter through
        vtrim.

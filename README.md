@@ -2,7 +2,7 @@
 
 ASTRIQ is an inductorless 2.41 GHz receiver front end for SKY130, delivered as a hard macro with production frequency trim. A 50 ohm RF input is amplified by a shunt-shunt feedback LNA and down-converted to a 40 MHz low IF by a quadrature RC relaxation VCO whose two cells are also single-balanced mixers. The LO is trimmed in production by a 6-bit PMOS current DAC and tuned in operation by MOSCaps. The macro runs from 1.62 to 1.98 V and -20 to 85 C.
 
-The LO is trimmed on capacitance. The trim DAC makes vtrim, which sets three MOSCap trim sub-banks on each pair source, and the tail current is fixed. The core is drawn by `tools/core_layout.py`, and every receiver bench simulates its extracted netlist, with each MOSCap bank's parallel varactor units as one instance of the kit's device with m (design notes, simulation time). On the extracted core the trim reaches 2.41 GHz within 1 % at tt, ss and ff and vtune holds it over supply and temperature at all 12 points, and the LO settles within 20 ns of enable, although its reading over 15 to 30 ns still lies up to 0.3 % from its final value at tt and ff. The conversion gain meets 12 dB at every supply and temperature extreme at -20 C and at tt and ss with 1.98 V and 85 C. It misses at 85 C with 1.62 V at tt, ss and ff (9.8 to 11.0 dB) and at ff with 1.98 V (11.5 dB), because both stages run at bias currents fixed from iref and lose gm hot, and the drawn core's cells switch softly at 2.41 GHz. Every open item, with its reason, is in `signoff/pending`.
+The LO is trimmed on capacitance. The trim DAC makes vtrim, which sets three MOSCap trim sub-banks on each pair source, and the tail current is fixed. The core is drawn by `tools/core_layout.py`, and every receiver bench simulates its extracted netlist, with each MOSCap bank's parallel varactor units as one instance of the kit's device with m (design notes, simulation time). On the extracted core the trim reaches 2.41 GHz within 1 % at tt, ss and ff and vtune holds it over supply and temperature at all 12 points, and the LO settles within 20 ns of enable, although at tt and ff it is still falling at the end of the 100 ns start-up run, so the start-up figures and any earlier reading are relative to an LO that is not yet final. The conversion gain meets 12 dB at every supply and temperature extreme at -20 C and at tt and ss with 1.98 V and 85 C. It misses at 85 C with 1.62 V at tt, ss and ff (9.8 to 11.0 dB) and at ff with 1.98 V (11.5 dB), because both stages run at bias currents fixed from iref and lose gm hot, and the drawn core's cells switch softly at 2.41 GHz. Every open item, with its reason, is in `signoff/pending`.
 
 ```
                           vtune (10 kohm)
@@ -37,7 +37,7 @@ The figures below are from `signoff run signoff/astriq.toml` and `signoff run si
 | I/Q phase error (deg) | 4 or less | 1.35 | 1.50 | 1.68 | extracted core |
 | IF purity (dB) | at least 25 | 26.4 |  |  | extracted core |
 | IF frequency error (MHz) | 0.5 or less | 0.245 | 0.409 | 0.119 | extracted core |
-| Start-up (ns) | 20 or less | 9.29 | 11.93 | 7.55 | extracted core |
+| Start-up against the LO at 100 ns (ns) | 20 or less | 9.29 | 11.93 | 7.55 | extracted core |
 | Sequence error (deg) | 45 or less | 2.05 | 2.06 | 1.82 | extracted core |
 | Supply power (mW) | 18 or less | 17.3 |  |  | extracted core |
 | Trim error at 1.8 V, 27 C (%) | 1 or less | 0.279 | 0.266 | 0.125 | extracted core |
@@ -52,7 +52,7 @@ The figures below are from `signoff run signoff/astriq.toml` and `signoff run si
 | Core gain (dB) | | -0.10 | -0.30 | -1.66 | extracted core |
 | IF buffer gain (dB) | | -0.51 | -0.66 | -0.39 | schematic |
 | Codes 0 and 63 (GHz) | | 1.826 to 2.784 | 1.686 to 2.490 | 2.075 to 3.239 | extracted core |
-| Start-up run's LO over 15 to 30 ns against its final LO (%) | | +0.25 | -0.05 | +0.30 | extracted core |
+| Start-up run's LO over 15 to 30 ns against its LO at 100 ns (%) | | +0.25 | -0.05 | +0.30 | extracted core |
 
 Over the four supply and temperature extremes of each process (`signoff sim signoff/astriq.toml chain --corner tt,ss,ff --at vdd=1.62,1.98 --at temp=-20,85` on commit dec1108), the conversion gain is 15.8 to 18.9 dB at -20 C, 13.1 and 13.4 dB at tt and ss with 1.98 V and 85 C, and 11.54 dB at ff with 1.98 V and 85 C.
 
