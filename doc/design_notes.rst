@@ -2367,3 +2367,32 @@ en rose 2 us later. The LO settled 12.0 ns after that edge, against
 was 0.75 mV below its value 100 ns later. The ports table of the README
 therefore asks for vdd and iref to be stable for 2 us before en is
 asserted. No shorter wait was run.
+
+Power-down before a new enable
+------------------------------
+
+The one-shot's delay node discharges through its 24 kohm into en when en
+falls. If en rises again before that node is low, the bypass pulse is short
+and the bank gates are not tied to their taps on the new edge. No bench
+raises en a second time, so we ran the whole receiver once to set the
+shortest power-down, T_off (*scratch* transient on the tree of commit
+e9f8806, extracted core, ff at 1.98 V and 85 C, code 26, which the trim
+bench gives at ff in the signoff run of commit dec1108, vtune 0.9 V through
+10 kohm, en through 1 kohm with 100 ps edges, 4 ps maximum step, the seeded
+noise kick after each edge). en rose at 1 ns, fell 200 ns later, stayed
+low for 100 ns and rose again, and the run went on for 600 ns after that
+edge.
+
+The delay node fell to 0.68 V 10 ns after en fell, a time constant of about
+9.4 ns, so 100 ns is ten of them at ff. At ss, where the pulse lasts about
+10 ns against 6.9 ns here, the constant is about 14 ns and 100 ns is seven
+of them. In the run the node was at 56 uV at the new edge, and the bypass
+pulse lasted 6.9 ns after both edges. Judged as the start-up bench judges,
+against the LO over 80 to 100 ns after the edge, the second start-up took
+7.55 ns, as the start-up bench gives at ff. Judged against the LO over the
+last 20 ns of the run, it took 19.7 ns. That longer figure follows from the
+LO's slow fall after enable: the LO over 80 to 100 ns and over 180 to
+200 ns after the second edge lay within 0.02 % of its value at the same
+times after the first, so the second start-up ran as the first did. The
+ports table of the README therefore asks en to stay low for at least
+100 ns. No shorter power-down was run, and tt and ss were not run.

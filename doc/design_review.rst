@@ -334,3 +334,11 @@ bench.
      - Wider core headers and feet, and an LNA load share. Four 85 C points
        still miss.
      - project row conversion_gain_low_hot.
+   * - AB
+     - No bench raised en a second time, so a short power-down, which
+       leaves the one-shot's delay node charged, was never run.
+     - medium
+     - The ports table asks en to stay low for at least 100 ns. Start-up
+       after a shorter power-down is not specified.
+     - one scratch run at ff, 1.98 V, 85 C with a 100 ns power-down (design
+       notes, power-down before a new enable); no bench.
