@@ -304,8 +304,8 @@ bench.
        10 ns after en. Readings start at 15 ns and the start-up run lasts
        100 ns.
      - startup bench (short_reading_offset_pct within 0.2 % at tt, ss and
-       ff, against the LO at 100 ns; tt and ff miss it, pending list), and
-       the time-constant table in the design notes.
+       ff, against the LO at 100 ns), which tt and ff miss (pending list),
+       and the time-constant table in the design notes.
    * - X
      - The function figure held by one draw of a 2 MHz scatter through
        vtrim.
@@ -341,4 +341,4 @@ bench.
      - The ports table asks en to stay low for at least 100 ns. Start-up
        after a shorter power-down is not specified.
      - one scratch run at ff, 1.98 V, 85 C with a 100 ns power-down (design
-       notes, power-down before a new enable); no bench.
+       notes, power-down before a new enable). No bench covers it.
