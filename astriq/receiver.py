@@ -40,9 +40,8 @@ IREF = 50e-6
 
 # RUN LENGTHS AND READING WINDOWS
 # The LO settles within 20 ns of the enable edge by the start-up row's measure, so the
-# runs stay short. At tt and ff it is still falling at 100 ns, because the core's sources
-# walk toward their running value through the bank capacitors, so a reading over 15 to
-# 30 ns is not the LO of later times (short_reading_offset_pct of the start-up bench).
+# runs stay short. At tt and ff it still falls after 100 ns, as the core's sources walk
+# toward their running value through the bank capacitors.
 SHORT_STOP = 30e-9                      # trim, tune, reach and start-up sequence runs
 SHORT_START = 15e-9
 SETTLED_STOP = 60e-9                    # trim bench, reading at the chosen code

@@ -5,12 +5,7 @@ from astriq.waveform import lo_reading, settle_time
 
 
 def settling(t, lo_i, lo_q):
-    """Settling time of the slower cell, and cell I's LO over the last 20 ns and over the short window.
-
-    Settling is judged against the amplitude and frequency over the run's last
-    20 ns. At tt and ff the LO is still falling there, so that reference is the
-    LO at 100 ns, not a final one.
-    """
+    """Settling time of the slower cell against the run's last 20 ns, and cell I's LO over those 20 ns and over the short window."""
     settle = max(settle_time(t, lo_i, EN_EDGE, FINAL_START), settle_time(t, lo_q, EN_EDGE, FINAL_START))
     final = lo_reading(t, lo_i, FINAL_START, SETTLE_STOP).frequency
     short = lo_reading(t, lo_i, SHORT_START, SHORT_STOP).frequency

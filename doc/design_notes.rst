@@ -2378,8 +2378,8 @@ raises en a second time, so we ran the whole receiver once to set the
 shortest power-down, T_off (*scratch* transient on the tree of commit
 e9f8806, extracted core, ff at 1.98 V and 85 C, code 26, which the trim
 bench gives at ff in the signoff run of commit dec1108, vtune 0.9 V through
-10 kohm, en through 1 kohm with 100 ps edges, 4 ps maximum step, the seeded
-noise kick after each edge). en rose at 1 ns, fell 200 ns later, stayed
+10 kohm, en through 1 kohm with 100 ps edges, 4 ps maximum step, a seeded
+noise kick after each edge, the second with the next seed). en rose at 1 ns, fell 200 ns later, stayed
 low for 100 ns and rose again, and the run went on for 600 ns after that
 edge.
 
@@ -2389,7 +2389,8 @@ The delay node fell to 0.68 V 10 ns after en fell, a time constant of about
 of them. In the run the node was at 56 uV at the new edge, and the bypass
 pulse lasted 6.9 ns after both edges. Judged as the start-up bench judges,
 against the LO over 80 to 100 ns after the edge, the second start-up took
-7.55 ns, as the start-up bench gives at ff. Judged against the LO over the
+7.55 ns, as the start-up bench gives at ff (signoff run of commit
+dec1108). Judged against the LO over the
 last 20 ns of the run, it took 19.7 ns. That longer figure follows from the
 LO's slow fall after enable: the LO over 80 to 100 ns and over 180 to
 200 ns after the second edge lay within 0.02 % of its value at the same
