@@ -2371,29 +2371,43 @@ asserted. No shorter wait was run.
 Power-down before a new enable
 ------------------------------
 
-The one-shot's delay node discharges through its 24 kohm into en when en
-falls. If en rises again before that node is low, the bypass pulse is short
-and the bank gates are not tied to their taps on the new edge. No bench
-raises en a second time, so we ran the whole receiver once to set the
-shortest power-down, T_off (*scratch* transient on the tree of commit
-e9f8806, extracted core, ff at 1.98 V and 85 C, code 26, which the trim
-bench gives at ff in the signoff run of commit dec1108, vtune 0.9 V through
-10 kohm, en through 1 kohm with 100 ps edges, 4 ps maximum step, a seeded
-noise kick after each edge, the second with the next seed). en rose at 1 ns, fell 200 ns later, stayed
-low for 100 ns and rose again, and the run went on for 600 ns after that
-edge.
+The ports table of the README asks en to stay low for at least 1 us
+between half-supply points. The one-shot's delay node, which discharges
+through its 24 kohm into en, is not what sets it: in the runs below it was
+below 1 mV at the new edge after 100 ns of power-down. The LO's own
+recovery is slower, as the last paragraph shows.
 
-The delay node fell to 0.68 V 10 ns after en fell, a time constant of about
-9.4 ns, so 100 ns is ten of them at ff. At ss, where the pulse lasts about
-10 ns against 6.9 ns here, the constant is about 14 ns and 100 ns is seven
-of them. In the run the node was at 56 uV at the new edge, and the bypass
-pulse lasted 6.9 ns after both edges. Judged as the start-up bench judges,
-against the LO over 80 to 100 ns after the edge, the second start-up took
-7.55 ns, as the start-up bench gives at ff (signoff run of commit
-dec1108). Judged against the LO over the
-last 20 ns of the run, it took 19.7 ns. That longer figure follows from the
-LO's slow fall after enable: the LO over 80 to 100 ns and over 180 to
-200 ns after the second edge lay within 0.02 % of its value at the same
-times after the first, so the second start-up ran as the first did. The
-ports table of the README therefore asks en to stay low for at least
-100 ns. No shorter power-down was run, and tt and ss were not run.
+We ran the whole receiver with en high for 60 ns, low for 100 ns or 1 us
+and high again, for 1000 ns after that edge (*scratch* transients on the
+tree of commit 3a5b565, one per case: extracted core, each process at its
+own supply and temperature, the code that the trim procedure finds at
+1.8 V and 27 C, 34, 41 and 26, vtune through 10 kohm from the tuning
+procedure, 0.900, 0.889 and 0.885 V, and at ff also 0.9 V, en from vdd
+through 1 kohm with 100 ps edges, iref 50 uA, 1 pF on each IF output, 4 ps
+maximum step, a seeded noise kick after each edge, the second with the
+next seed). Restart is judged as the start-up bench judges start-up, but
+against the LO and swing over the run's last 20 ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - power-down
+     - tt (ns)
+     - ss (ns)
+     - ff (ns)
+     - ff, vtune 0.9 V (ns)
+   * - 100 ns
+     - 24.1
+     - 16.6
+     - 30.1
+     - 35.0
+   * - 1 us
+     - 11.4
+     - 12.0
+     - 14.6
+     - 15.3
+
+Over 15 to 20 ns after the new edge, cell I's LO lay above its final
+value by 1.16, 0.95, 1.12 and 1.15 % after 100 ns of power-down, and by
+0.65, 0.03, 0.93 and 0.95 % after 1 us. Power-downs between 100 ns and
+1 us, and enables of other lengths, were not run.

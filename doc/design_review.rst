@@ -335,10 +335,8 @@ bench.
        still miss.
      - project row conversion_gain_low_hot.
    * - AB
-     - No bench raised en a second time, so a short power-down, which
-       leaves the one-shot's delay node charged, was never run.
+     - No bench raises en twice.
      - medium
-     - The ports table asks en to stay low for at least 100 ns. Start-up
-       after a shorter power-down is not specified.
-     - one scratch run at ff, 1.98 V, 85 C with a 100 ns power-down (design
-       notes, power-down before a new enable). No bench covers it.
+     - en must stay low for 1 us. After a 60 ns enable, 100 ns fails the
+       20 ns start-up at tt and ff.
+     - scratch runs (design notes, power-down before a new enable).

@@ -84,7 +84,7 @@ The project needs the sign-off command `signoff`, which judges the design agains
 | rf_in | input | 50 ohm RF input, behind 200 fF of pad and ESD capacitance |
 | vtune | input | tuning voltage, 0.3 to 1.5 V, driven through 10 kohm |
 | iref | input | 50 uA reference current sunk by the macro, constant over temperature |
-| en | input | enable, 1.8 V CMOS, active high. Assert en only after vdd and iref have been stable for at least 2 us. Start-up is specified from that edge. With en held high through power-on, start-up fails the 20 ns row, because the LO settles only with the bias block. After en falls, keep it low for at least 100 ns before asserting it again. Start-up after a shorter power-down is not specified. |
+| en | input | enable, 1.8 V CMOS, active high. Assert en only after vdd and iref have been stable for at least 2 us. Start-up is specified from that edge. With en held high through power-on, start-up fails the 20 ns row, because the LO settles only with the bias block. After en falls, keep it low for at least 1 us, between half-supply points, before asserting it again. After a 60 ns enable, restart against the LO 1 us after the new edge took 11.4 (tt), 12.0 (ss) and 14.6 ns (ff) after a 1 us power-down, and 24.1, 16.6 and 30.1 ns after a 100 ns power-down, which fails the 20 ns start-up at tt and ff (design notes, power-down before a new enable). Start-up after a power-down shorter than 1 us is not specified. |
 | trim0 to trim5 | input | static trim code, 1.8 V CMOS, trim5 is the MSB |
 | if_ip, if_in, if_qp, if_qn | output | I and Q IF, differential, each loaded by 1 pF. The output common mode is about 1.2 V at tt. |
 
