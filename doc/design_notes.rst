@@ -2408,6 +2408,7 @@ against the LO and swing over the run's last 20 ns:
      - 15.3
 
 Over 15 to 20 ns after the new edge, cell I's LO lay above its final
-value by 1.16, 0.95, 1.12 and 1.15 % after 100 ns of power-down, and by
-0.65, 0.03, 0.93 and 0.95 % after 1 us. Power-downs between 100 ns and
-1 us, and enables of other lengths, were not run.
+value by 1.16, 0.95, 1.12 and 1.15 % (the table's columns in order) after
+100 ns of power-down, and by 0.65, 0.03, 0.93 and 0.95 % after 1 us.
+Power-downs between 100 ns and 1 us, and enables of other lengths, were
+not run.
